@@ -1,0 +1,37 @@
+# ----------------------------------------------------------------------------
+# Makefile  build, wake-up run and tests of the modulator macro
+# ----------------------------------------------------------------------------
+PYTHON   ?= python3
+SIGNOFF  ?= signoff
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all logic wakeup test pytest signoff pending clean
+
+all: wakeup
+
+include mk/logic.mk
+
+logic: build/wake_seq.vvp build/wake_seq_cells.spice
+
+# wake-up at tt
+wakeup: logic
+	$(SIGNOFF) sim signoff/ashdelta.toml wakeup --corner tt
+
+# what CI runs
+test: pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: logic
+	@status=0; for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,95 @@
+# ----------------------------------------------------------------------------
+# measure.py  valid time, corrected mean and active power
+# ----------------------------------------------------------------------------
+import numpy as np
+
+from .waves import WaveError, crossings, sample
+
+WINDOW = 64
+INTEGRATOR_WEIGHT = 0.25
+
+
+def valid_time(time, pd, valid, threshold):
+    """Seconds from PD falling to VALID rising, both taken at the threshold."""
+    releases = crossings(time, pd, threshold, rising=False)
+    if releases.size == 0:
+        raise WaveError("PD never falls")
+    release = releases[0]
+    rises = crossings(time, valid, threshold, rising=True)
+    rises = rises[rises > release]
+    if rises.size == 0:
+        raise WaveError("VALID never rises after PD falls")
+    return rises[0] - release, rises[0]
+
+
+def corrected_mean(time, clk, bs, y1, threshold, start, full_scale, setup=5e-9):
+    """Bitstream mean over the 64 cycles after start, plus the first integrator's change over 16.
+
+    y1 is the first integrator's differential output in volts, sampled at the
+    rising CLK edges that end the phi2 before the window and the window's last
+    phi2. The decision of edge k is read from BS just before edge k + 1.
+    """
+    edges = crossings(time, clk, threshold, rising=True)
+    edges = edges[edges > start]
+    if edges.size < WINDOW + 1:
+        raise WaveError(f"{edges.size} rising CLK edges after the start, {WINDOW + 1} needed")
+    edges = edges[:WINDOW + 1]
+    decisions = np.where(sample(time, bs, edges[1:] - setup) > threshold, 1.0, -1.0)
+    first, last = sample(time, y1, [edges[0], edges[-1]]) / full_scale
+    step = (last - first) / (INTEGRATOR_WEIGHT * WINDOW)
+    return decisions.mean() + step, decisions.mean(), (edges[0], edges[-1])
+
+
+def average_power(time, supplies, start, stop):
+    """Mean of the sum of volts times amperes drawn, over [start, stop]."""
+    if not start < stop or start < time[0] or stop > time[-1]:
+        raise WaveError("the power window lies outside the record")
+    grid = np.linspace(start, stop, 20001)
+    total = np.zeros_like(grid)
+    for volts, amperes in supplies:
+        total += np.interp(grid, time, volts) * np.interp(grid, time, amperes)
+    return np.trapezoid(total, grid) / (stop - start)
+
+
+def high_times(time, value, threshold, start, stop):
+    """Widths of the high pulses that both begin and end inside [start, stop]."""
+    rises = crossings(time, value, threshold, rising=True)
+    falls = crossings(time, value, threshold, rising=False)
+    rises = rises[(rises >= start) & (rises <= stop)]
+    widths = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size and later[0] <= stop:
+            widths.append(later[0] - rise)
+    if not widths:
+        raise WaveError("no whole high pulse in the window")
+    return np.array(widths)
+
+
+def decision_margin(time, phase, decision, threshold, start, stop):
+    """Least time from a delayed phi2 falling to the next edge of the decision.
+
+    An edge of the decision while the phase is high counts as the negative of
+    the time for which the phase had already been high, so any such edge reads
+    below zero.
+    """
+    phase_rises = crossings(time, phase, threshold, rising=True)
+    phase_falls = crossings(time, phase, threshold, rising=False)
+    edges = np.sort(np.concatenate([crossings(time, decision, threshold, rising=True),
+                                    crossings(time, decision, threshold, rising=False)]))
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size == 0:
+        raise WaveError("the decision never changes in the window")
+    margins = []
+    for edge in edges:
+        last_rise = phase_rises[phase_rises < edge]
+        last_fall = phase_falls[phase_falls < edge]
+        if last_fall.size == 0:
+            continue
+        if last_rise.size and last_rise[-1] > last_fall[-1]:
+            margins.append(-(edge - last_rise[-1]))
+        else:
+            margins.append(edge - last_fall[-1])
+    if not margins:
+        raise WaveError("no decision edge follows a phase")
+    return min(margins)

@@ -1,0 +1,68 @@
+# ----------------------------------------------------------------------------
+# wakeup_post.py  figures of the whole-circuit wake-up run
+# ----------------------------------------------------------------------------
+import os
+import re
+import sys
+from pathlib import Path
+
+from . import measure
+from .waves import WaveError, read_wrdata
+
+# Currents are those drawn from each source, so positive when it supplies.
+COLUMNS = ["pd", "valid", "clk", "bs", "y1p", "y1n", "refp_src", "refn_src", "avdd_src", "dvdd_src",
+           "iavdd", "idvdd", "irefp", "irefn", "phi1", "phi2", "phi2d", "q", "enable"]
+
+
+def cpu_seconds(log):
+    """ngspice's own analysis time from the run's log."""
+    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log.read_text())
+    if not found:
+        raise WaveError(f"{log}: no analysis time")
+    return float(found[-1])
+
+
+def figures(folder, dvdd, avdd):
+    waves = read_wrdata(folder / "wakeup.dat", COLUMNS)
+    time = waves["time"]
+    digital = dvdd / 2
+    analog = avdd / 2
+
+    valid_s, valid_at = measure.valid_time(time, waves["pd"], waves["valid"], digital)
+    full_scale = float((waves["refp_src"] - waves["refn_src"]).mean())
+    y1 = waves["y1p"] - waves["y1n"]
+    cmean, bit_mean, (start, stop) = measure.corrected_mean(time, waves["clk"], waves["bs"], y1,
+                                                            digital, valid_at, full_scale)
+
+    supplies = [(waves["avdd_src"], waves["iavdd"]), (waves["dvdd_src"], waves["idvdd"]),
+                (waves["refp_src"], waves["irefp"]), (waves["refn_src"], waves["irefn"])]
+    power = measure.average_power(time, supplies, start, stop)
+
+    enable_at = measure.crossings(time, waves["enable"], digital, rising=True)
+    if enable_at.size == 0:
+        raise WaveError("enable never rises")
+    narrowest = min(measure.high_times(time, waves[name], analog, enable_at[0], valid_at).min()
+                    for name in ("phi1", "phi2"))
+    margin = measure.decision_margin(time, waves["phi2d"], waves["q"], analog, valid_at, stop)
+
+    return [("valid_us", valid_s * 1e6), ("cmean", cmean), ("bit_mean", bit_mean), ("active_mw", power * 1e3),
+            ("min_phase_ns", narrowest * 1e9), ("q_after_phi2d_ns", margin * 1e9),
+            ("cpu_s", cpu_seconds(folder / "run.log"))]
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        dvdd = float(os.environ["SIGNOFF_DVDD"])
+        avdd = float(os.environ["SIGNOFF_VDD"])
+        results = figures(folder, dvdd, avdd)
+    except (KeyError, ValueError) as error:
+        print(f"error: wakeup figures: {error}", file=sys.stderr)
+        return 1
+    for name, value in results:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,135 @@
+* ----------------------------------------------------------------------------
+* cmfb2.spice  int2 common-mode recovery in each phase
+* ----------------------------------------------------------------------------
+.include cells/int1.spice
+.include cells/int2.spice
+
+.param tclk = 195.3125n
+.param trun = {16 * tclk}
+.param tup = {18 * tclk + 5n}
+.param tdown = {18.5 * tclk + 5n}
+
+* ------------------------------------------------------------- supplies -----
+vsup   vsup  0     {vdd}
+rsup   vsup  avdd  1
+vpd    npd   0     0
+rpd    npd   pd    50
+vpdb   npdb  0     {vdd}
+rpdb   npdb  pdb   50
+vvcm   nvcm  0     1.5
+rvcm   nvcm  vcm   100
+vrefp  nrefp 0     2.3
+rrefp  nrefp vrefp 100
+vrefn  nrefn 0     0.7
+rrefn  nrefn vrefn 100
+
+* ---------------------------------------------------------- bias sinks ------
+* A bench current sink stands for the bias cell: rppd into an NMOS mirror.
+.subckt ibsink out avdd avss
+xr1    avdd  r1    avss  rppd w=0.5u l=240u b=0
+xr2    r1    gate  avss  rppd w=0.5u l=240u b=0
+xnd    gate  gate  avss  avss sg13_hv_nmos w=4u l=2u ng=1
+xno    out   gate  avss  avss sg13_hv_nmos w=4u l=2u ng=1
+.ends ibsink
+xsink1 ib1   avdd  0     ibsink
+xsink2 ib2   avdd  0     ibsink
+
+* ---------------------------------------------------------- phases ----------
+* phi1 from 0, phi2 from half a period, delayed phases fall 1.5 ns later
+vphi1  nphi1   0 pulse(0 {vdd} 0 1n 1n 91n {tclk})
+vphi1b nphi1b  0 pulse({vdd} 0 0 1n 1n 91n {tclk})
+vphi1d nphi1d  0 pulse(0 {vdd} 0 1n 1n 92.5n {tclk})
+vphi1db nphi1db 0 pulse({vdd} 0 0 1n 1n 92.5n {tclk})
+vphi2  nphi2   0 pulse(0 {vdd} {tclk/2} 1n 1n 91n {tclk})
+vphi2b nphi2b  0 pulse({vdd} 0 {tclk/2} 1n 1n 91n {tclk})
+vphi2d nphi2d  0 pulse(0 {vdd} {tclk/2} 1n 1n 92.5n {tclk})
+vphi2db nphi2db 0 pulse({vdd} 0 {tclk/2} 1n 1n 92.5n {tclk})
+rphi1  nphi1   phi1   50
+rphi1b nphi1b  phi1b  50
+rphi1d nphi1d  phi1d  50
+rphi1db nphi1db phi1db 50
+rphi2  nphi2   phi2   50
+rphi2b nphi2b  phi2b  50
+rphi2d nphi2d  phi2d  50
+rphi2db nphi2db phi2db 50
+
+* decision alternates every cycle, so y1 stays near zero
+vselp  nselp   0 pulse(0 {vdd} {tclk/2} 1n 1n 92.5n {2*tclk})
+vselpb nselpb  0 pulse({vdd} 0 {tclk/2} 1n 1n 92.5n {2*tclk})
+vseln  nseln   0 pulse(0 {vdd} {1.5*tclk} 1n 1n 92.5n {2*tclk})
+vselnb nselnb  0 pulse({vdd} 0 {1.5*tclk} 1n 1n 92.5n {2*tclk})
+rselp  nselp   selp   50
+rselpb nselpb  selpb  50
+rseln  nseln   seln   50
+rselnb nselnb  selnb  50
+
+* reset for 16 cycles, as at wake-up
+vrst   nrst    0 pwl(0 {vdd} {trun-2n} {vdd} {trun-1n} 0)
+vrstb  nrstb   0 pwl(0 0 {trun-2n} 0 {trun-1n} {vdd})
+rrst   nrst    rst    50
+rrstb  nrstb   rstb   50
+
+* ------------------------------------------------------------- input --------
+vinp   ninp    0 1.5
+vinn   ninn    0 1.5
+rinp   ninp    inp    500
+rinn   ninn    inn    500
+
+* ------------------------------------------------------ common-mode step ----
+* A 1 V step through 50 fF into each output of int2 moves its common mode
+* by about 100 mV, four times the kick that a 0.1 V common-mode error of y1
+* gives through Cs2a and Cs2b in one cycle. It rises 5 ns into phi1 and falls
+* 5 ns into phi2. The two 50 fF capacitors are the bench's injection, not
+* wire load.
+vkick  nkick   0 pwl(0 0 {tup} 0 {tup+1n} 1 {tdown} 1 {tdown+1n} 0)
+ckickp nkick   y2p    50f
+ckickn nkick   y2n    50f
+
+* ------------------------------------------------------------- circuit ------
+xi1    inp   inn   vrefp vrefn vcm   y1p   y1n   phi1  phi1b phi1d phi1db
++      phi2  phi2b phi2d phi2db selp  selpb seln  selnb rst   rstb  ib1   pd
++      pdb   avdd  0     int1
+xi2    y1p   y1n   vrefp vrefn vcm   y2p   y2n   phi1  phi1b phi1d phi1db
++      phi2  phi2b phi2d phi2db selp  selpb seln  selnb rst   rstb  ib2   pd
++      pdb   avdd  0     int2
+
+* The comparator is not drawn yet; its preamplifier gates are estimated here.
+ccmpp  y2p   0     50f
+ccmpn  y2n   0     50f
+
+
+.save v(y1p) v(y1n) v(y2p) v(y2n) v(xi2.cmc)
+
+.control
+set num_threads=1
+let tclk = 195.3125e-9
+let tup = 18 * tclk + 5e-9
+let tdown = 18.5 * tclk + 5e-9
+let tend1 = 18 * tclk + 91.5e-9
+let tend2 = 18.5 * tclk + 91.5e-9
+let tstop = 19 * tclk
+tran 0.2n $&tstop 0 0.2n
+let cm1 = (v(y1p) + v(y1n)) / 2
+let cm2 = (v(y2p) + v(y2n)) / 2
+
+* convergence over the reset window
+let tr = 16 * tclk - 5e-9
+meas tran cm1_reset_end find cm1 at=$&tr
+meas tran cm2_reset_end find cm2 at=$&tr
+
+* step in phi1
+meas tran cm_final1 find cm2 at=$&tend1
+let err1 = abs(cm2 - cm_final1)
+meas tran t_back1 when err1=1m cross=last from=$&tup to=$&tend1
+* step in phi2
+meas tran cm_final2 find cm2 at=$&tend2
+let err2 = abs(cm2 - cm_final2)
+meas tran t_back2 when err2=1m cross=last from=$&tdown to=$&tend2
+let recover_phi1_ns = (t_back1 - tup) * 1e9
+let recover_phi2_ns = (t_back2 - tdown) * 1e9
+let recover_ns = max(recover_phi1_ns, recover_phi2_ns)
+meas tran cm_peak max cm2 from=$&tup to=$&tend1
+let kick_mv = (cm_peak - cm_final1) * 1e3
+print recover_phi1_ns recover_phi2_ns recover_ns kick_mv
+.endc
+.end

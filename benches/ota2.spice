@@ -1,0 +1,288 @@
+* ----------------------------------------------------------------------------
+* ota2.spice  ota2 gain, range and loop margins in int2
+* ----------------------------------------------------------------------------
+
+* ------------------------------------------------------------- supplies -----
+vsup   vsup  0     {vdd}
+rsup   vsup  avdd  1
+vdut   avdd  avddo 0
+vpd    npd   0     0
+rpd    npd   pd    50
+vpdb   npdb  0     {vdd}
+rpdb   npdb  pdb   50
+vvcm   nvcm  0     1.5
+rvcm   nvcm  vcm   100
+vrefp  nrefp 0     2.3
+rrefp  nrefp vrefp 100
+vrefn  nrefn 0     0.7
+rrefn  nrefn vrefn 100
+
+* ---------------------------------------------------------- bias sinks ------
+* A bench current sink stands for the bias cell: rppd into an NMOS mirror.
+.subckt ibsink out avdd avss
+xr1    avdd  r1    avss  rppd w=0.5u l=240u b=0
+xr2    r1    gate  avss  rppd w=0.5u l=240u b=0
+xnd    gate  gate  avss  avss sg13_hv_nmos w=4u l=2u ng=1
+xno    out   gate  avss  avss sg13_hv_nmos w=4u l=2u ng=1
+.ends ibsink
+xsink1 ib1   avdd  0     ibsink
+xsink2 ib2   avdd  0     ibsink
+xsink3 ib3   avdd  0     ibsink
+
+* ---------------------------------------------------------- open loop -------
+* cmc is a charge-held node; its level comes through 1 Gohm from vcmcb,
+* which the sweep below sets so that the output common mode sits at vcm.
+vcmcb  ncmcb 0     0.83
+rcmo   ncmcb cmco  1e9
+vid    ninp  vcm   dc 0 ac 0.5
+eidn   ninn  vcm   ninp vcm -1
+xopen  ninp  ninn  olp   oln   cmco  vbco  ib1   pd    pdb   avddo 0     ota2
+col    olp   0     1p
+coln   oln   0     1p
+
+* short-circuit outputs for gm
+xgm    ninp  ninn  gmp   gmn   cmcg  vbcg  ib2   pd    pdb   avdd  0     ota2
+vgmp   gmp   vcm   0
+vgmn   gmn   vcm   0
+rcmg   ncmcb cmcg  1e9
+
+* ---------------------------------------------------------- phases ----------
+vphi1  nphi1  0 {vdd}
+vphi1b nphi1b 0 0
+vphi1d nphi1d 0 {vdd}
+vphi1db nphi1db 0 0
+vphi2  nphi2  0 0
+vphi2b nphi2b 0 {vdd}
+vphi2d nphi2d 0 0
+vphi2db nphi2db 0 {vdd}
+vselp  nselp  0 0
+vselpb nselpb 0 {vdd}
+vrst   nrst   0 0
+vrstb  nrstb  0 {vdd}
+rphi1  nphi1  phi1  50
+rphi1b nphi1b phi1b 50
+rphi1d nphi1d phi1d 50
+rphi1db nphi1db phi1db 50
+rphi2  nphi2  phi2  50
+rphi2b nphi2b phi2b 50
+rphi2d nphi2d phi2d 50
+rphi2db nphi2db phi2db 50
+rselp  nselp  selp  50
+rselpb nselpb selpb 50
+rrst   nrst   rst   50
+rrstb  nrstb  rstb  50
+vseln  seln   0 0
+vselnb selnb  0 {vdd}
+
+* ------------------------------------------------- int2 around the probe ----
+* Same network as int2, with the loop broken at the OTA outputs (a to b).
+rinp   vcm   xinp  500
+rinn   vcm   xinn  500
+xota   sump  sumn  outpa outna cmc   vbc   ib3   pd    pdb   avdd  0     ota2
+xcmfb  outp  outn  cmc   vcm   vbc   phi1  phi1b phi2  phi2b avdd  0     cmfb
+rcmc   ncmcb cmc   1e9
+rbsp   vcm   sump  1e9
+rbsn   vcm   sumn  1e9
+
+* Middlebrook probe, differential. T = (Tv Ti - 1) / (Tv + Ti + 2) with
+* Tv = -v(a)/v(b) and Ti = i(vz)/(iinj - i(vz)), checked against a loop
+* with a known gain.
+vzp    outp  outpa dc 0 ac 0
+vzn    outn  outna dc 0 ac 0
+izp    0     outp  dc 0 ac 0
+izn    0     outn  dc 0 ac 0
+
+xcap   tapp  bapp  cap_cmim w=12.9u l=12.9u
+xcan   tapn  bapn  cap_cmim w=12.9u l=12.9u
+xa1tp  tapp  vcm   phi1  phi1b avdd  0     tgate
+xa1tn  tapn  vcm   phi1  phi1b avdd  0     tgate
+xa1bp  bapp  xinp  phi1d phi1db avdd 0     tgate
+xa1bn  bapn  xinn  phi1d phi1db avdd 0     tgate
+xa2tp  tapp  sumn  phi2  phi2b avdd  0     tgate
+xa2tn  tapn  sump  phi2  phi2b avdd  0     tgate
+xarpp  bapp  vrefp selp  selpb avdd  0     tgate
+xarnp  bapp  vrefn seln  selnb avdd  0     tgate
+xarpn  bapn  vrefn selp  selpb avdd  0     tgate
+xarnn  bapn  vrefp seln  selnb avdd  0     tgate
+xcbp   tbpp  bbpp  cap_cmim w=12.9u l=12.9u
+xcbn   tbpn  bbpn  cap_cmim w=12.9u l=12.9u
+xb1tp  tbpp  vcm   phi1  phi1b avdd  0     tgate
+xb1tn  tbpn  vcm   phi1  phi1b avdd  0     tgate
+xb1bp  bbpp  xinp  phi1d phi1db avdd 0     tgate
+xb1bn  bbpn  xinn  phi1d phi1db avdd 0     tgate
+xb2tp  tbpp  sumn  phi2  phi2b avdd  0     tgate
+xb2tn  tbpn  sump  phi2  phi2b avdd  0     tgate
+xbsh   bbpp  bbpn  phi2d phi2db avdd 0     tgate
+rbbp   vcm   bbpp  1e9
+rbbn   vcm   bbpn  1e9
+xcip   sumn  outp  cap_cmim w=18.3u l=18.3u
+xcin   sump  outn  cap_cmim w=18.3u l=18.3u
+xrstp  sumn  outp  rst   rstb  avdd  0     tgate
+xrstn  sump  outn  rst   rstb  avdd  0     tgate
+cwsp   sump  0     20f
+cwsn   sumn  0     20f
+cwop   outp  0     30f
+cwon   outn  0     30f
+cwtap  tapp  0     10f
+cwtan  tapn  0     10f
+cwtbp  tbpp  0     10f
+cwtbn  tbpn  0     10f
+cwbap  bapp  0     10f
+cwban  bapn  0     10f
+cwbbp  bbpp  0     10f
+cwbbn  bbpn  0     10f
+
+* The comparator is not drawn yet; its preamplifier gates are estimated here.
+ccmpp  outp  0     50f
+ccmpn  outn  0     50f
+
+.save all
+
+.control
+set num_threads=1
+op
+let high = v(vsup)
+set highv = $&high
+
+* cmc level that puts the open-loop output common mode at vcm
+dc vcmcb 0.5 1.1 2m
+meas dc cmc_coarse when v(olp)=1.5
+let lo = cmc_coarse - 3m
+let hi = cmc_coarse + 3m
+dc vcmcb $&lo $&hi 10u
+meas dc cmc_level when v(olp)=1.5
+alter vcmcb dc = $&cmc_level
+op
+
+* open-loop gain, gm and current
+alter vid ac = 0.5
+ac dec 10 1 1e3
+let gain = mag(v(olp) - v(oln))
+let gm = mag(i(vgmp) - i(vgmn))
+let gain_db = db(gain[0])
+let gm_us = gm[0] * 1e6
+print gain_db gm_us
+alter vid ac = 0
+
+* output range: incremental gain from a DC transfer sweep at fixed cmc
+dc vid -20m 20m 20u
+let vod = v(olp) - v(oln)
+let again = deriv(vod) / 2
+let swing = vod / 2
+let n = length(swing)
+let j = floor(n / 2)
+while j < n
+  if again[j] < 100
+    break
+  end
+  let j = j + 1
+end
+let top = swing[j - 1]
+let j = floor(n / 2)
+while j > 0
+  if again[j] < 100
+    break
+  end
+  let j = j - 1
+end
+let bottom = swing[j + 1]
+let range_v = min(top, -bottom)
+print range_v top bottom
+op
+let idd_ua = i(vdut) * 1e6
+print idd_ua
+
+* loop gain in each network: phi1, phi2, reset in phi1, reset in phi2
+foreach net 1 2 3 4
+  if $net = 1
+    alter vphi1 dc = $highv
+    alter vphi1b dc = 0
+    alter vphi1d dc = $highv
+    alter vphi1db dc = 0
+    alter vphi2 dc = 0
+    alter vphi2b dc = $highv
+    alter vphi2d dc = 0
+    alter vphi2db dc = $highv
+    alter vselp dc = 0
+    alter vselpb dc = $highv
+    alter vrst dc = 0
+    alter vrstb dc = $highv
+  end
+  if $net = 2
+    alter vphi1 dc = 0
+    alter vphi1b dc = $highv
+    alter vphi1d dc = 0
+    alter vphi1db dc = $highv
+    alter vphi2 dc = $highv
+    alter vphi2b dc = 0
+    alter vphi2d dc = $highv
+    alter vphi2db dc = 0
+    alter vselp dc = $highv
+    alter vselpb dc = 0
+  end
+  if $net = 3
+    alter vphi1 dc = $highv
+    alter vphi1b dc = 0
+    alter vphi1d dc = $highv
+    alter vphi1db dc = 0
+    alter vphi2 dc = 0
+    alter vphi2b dc = $highv
+    alter vphi2d dc = 0
+    alter vphi2db dc = $highv
+    alter vselp dc = 0
+    alter vselpb dc = $highv
+    alter vrst dc = $highv
+    alter vrstb dc = 0
+  end
+  if $net = 4
+    alter vphi1 dc = 0
+    alter vphi1b dc = $highv
+    alter vphi1d dc = 0
+    alter vphi1db dc = $highv
+    alter vphi2 dc = $highv
+    alter vphi2b dc = 0
+    alter vphi2d dc = $highv
+    alter vphi2db dc = 0
+    alter vselp dc = $highv
+    alter vselpb dc = 0
+  end
+
+  * voltage injection
+  alter vzp ac = 0.5
+  alter vzn ac = -0.5
+  alter izp ac = 0
+  alter izn ac = 0
+  ac dec 20 10 10g
+  let tv = -(v(outpa) - v(outna)) / (v(outp) - v(outn))
+  set vplot = $curplot
+
+  * current injection
+  alter vzp ac = 0
+  alter vzn ac = 0
+  alter izp ac = 0.5
+  alter izn ac = -0.5
+  ac dec 20 10 10g
+  let idiff = i(vzp) - i(vzn)
+  let ti = idiff / (1 - idiff)
+  let tloop = ({$vplot}.tv * ti - 1) / ({$vplot}.tv + ti + 2)
+  let tmag = mag(tloop)
+  let tph = cph(tloop) * 180 / pi
+  meas ac fu when tmag=1 fall=1
+  meas ac phu find tph when tmag=1 fall=1
+  let margin = 180 + phu
+  let fmhz = fu / 1e6
+  set pm_{$net} = $&margin
+  set ugf_{$net} = $&fmhz
+end
+
+let pm_phi1_deg = $pm_1
+let pm_phi2_deg = $pm_2
+let pm_reset_deg = min($pm_3, $pm_4)
+let pm_deg = min(pm_phi1_deg, min(pm_phi2_deg, pm_reset_deg))
+let ugf_mhz = $ugf_2
+let ugf_phi1_mhz = $ugf_1
+let ugf_reset_mhz = max($ugf_3, $ugf_4)
+print pm_phi1_deg pm_phi2_deg pm_reset_deg pm_deg
+print ugf_mhz ugf_phi1_mhz ugf_reset_mhz
+.endc
+.end

@@ -1,0 +1,84 @@
+wakeup: power-down release to valid and corrected mean, whole circuit
+* ----------------------------------------------------------------------------
+* wakeup.spice  whole-circuit wake-up at 0.3 of full scale
+* ----------------------------------------------------------------------------
+.include cells/ashdelta.spice
+.include cells/wake_seq_cosim.spice
+
+.param period = 195.3125n
+.param release = 0.5u
+.param xin = 0.3
+.param refp = 2.3
+.param refn = 0.7
+.param vcm_in = {(refp + refn) / 2}
+.param vdiff = {xin * (refp - refn)}
+
+* Every node gets 1 Tohm to ground, so that the top plates and latches
+* isolated in power-down do not leave the operating point singular. The
+* operating point of the whole macro converges only at the default reltol.
+.options rshunt=1e12 reltol=1e-3
+
+* supplies through 1 ohm
+vavdd avdd_src 0 {vdd}
+ravdd avdd_src avdd 1
+vdvdd dvdd_src 0 {dvdd}
+rdvdd dvdd_src dvdd 1
+
+* references through 100 ohm
+vrefp refp_src 0 {refp}
+rrefp refp_src vrefp 100
+vrefn refn_src 0 {refn}
+rrefn refn_src vrefn 100
+
+* input through 500 ohm each side
+vinp inp_src 0 {vcm_in + vdiff / 2}
+rinp inp_src vinp 500
+vinn inn_src 0 {vcm_in - vdiff / 2}
+rinn inn_src vinn 500
+
+* clock and power-down through 50 ohm, 1 ns edges
+vclk clk_src 0 pulse(0 {dvdd} {period / 2} 1n 1n {period / 2 - 1n} {period})
+rclk clk_src clk 50
+vpd pd_src 0 pwl(0 {dvdd} {release} {dvdd} {release + 1n} 0)
+rpd pd_src pd 50
+
+* pad loads
+cbs    bs    0 200f
+cvalid valid 0 200f
+
+xtop avdd 0 dvdd 0 vinp vinn vrefp vrefn clk pd bs valid ashdelta
+
+.save v(pd) v(valid) v(clk) v(bs) v(refp_src) v(refn_src) v(avdd_src) v(dvdd_src)
++ i(vavdd) i(vdvdd) i(vrefp) i(vrefn)
++ v(xtop.xmod.y1p) v(xtop.xmod.y1n) v(xtop.phi1) v(xtop.phi2) v(xtop.phi2d) v(xtop.q) v(xtop.enable)
+
+.control
+set num_threads=1
+* 0.5 us in power-down, 34.5 cycles to valid, 65 measured
+tran 1n 20.2u 0 2n
+rusage time
+
+let pd = v(pd)
+let valid = v(valid)
+let clk = v(clk)
+let bs = v(bs)
+let y1p = v(xtop.xmod.y1p)
+let y1n = v(xtop.xmod.y1n)
+let refp_src = v(refp_src)
+let refn_src = v(refn_src)
+let avdd_src = v(avdd_src)
+let dvdd_src = v(dvdd_src)
+let iavdd = -i(vavdd)
+let idvdd = -i(vdvdd)
+let irefp = -i(vrefp)
+let irefn = -i(vrefn)
+let phi1 = v(xtop.phi1)
+let phi2 = v(xtop.phi2)
+let phi2d = v(xtop.phi2d)
+let q = v(xtop.q)
+let enable = v(xtop.enable)
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup.dat pd valid clk bs y1p y1n refp_src refn_src avdd_src dvdd_src iavdd idvdd irefp irefn phi1 phi2 phi2d q enable
+.endc
+.end

@@ -1,0 +1,42 @@
+* ----------------------------------------------------------------------------
+* int1.spice  first integrator, Cs1 0.5 pF, Cint1 2 pF
+* ----------------------------------------------------------------------------
+.subckt int1 inp inn vrefp vrefn vcm outp outn phi1 phi1b phi1d phi1db
++ phi2 phi2b phi2d phi2db selp selpb seln selnb rst rstb ib pd pdb avdd avss
+
+* ------------------------------------------------------------------ OTA -----
+xota   sump  sumn  outp  outn  cmc   vbc   ib    pd    pdb   avdd  avss  ota1
+xcmfb  outp  outn  cmc   vcm   vbc   phi1  phi1b phi2  phi2b avdd  avss  cmfb
+
+* ----------------------------------------------------- sampling, p side -----
+xcsp   topp  botp  cap_cmim w=18.3u l=18.3u
+xs1tp  topp  vcm   phi1  phi1b avdd  avss  tgate
+xs1bp  botp  inp   phi1d phi1db avdd avss  tgate
+xs2tp  topp  sumn  phi2  phi2b avdd  avss  tgate
+xsrpp  botp  vrefp selp  selpb avdd  avss  tgate
+xsrnp  botp  vrefn seln  selnb avdd  avss  tgate
+
+* ----------------------------------------------------- sampling, n side -----
+xcsn   topn  botn  cap_cmim w=18.3u l=18.3u
+xs1tn  topn  vcm   phi1  phi1b avdd  avss  tgate
+xs1bn  botn  inn   phi1d phi1db avdd avss  tgate
+xs2tn  topn  sump  phi2  phi2b avdd  avss  tgate
+xsrpn  botn  vrefn selp  selpb avdd  avss  tgate
+xsrnn  botn  vrefp seln  selnb avdd  avss  tgate
+
+* ----------------------------------------------------- integrating caps -----
+xcip   sumn  outp  cap_cmim w=36.5u l=36.5u
+xcin   sump  outn  cap_cmim w=36.5u l=36.5u
+xrstp  sumn  outp  rst   rstb  avdd  avss  tgate
+xrstn  sump  outn  rst   rstb  avdd  avss  tgate
+
+* ---------------------------------------------------- estimated wire load ---
+cwsp   sump  avss  20f
+cwsn   sumn  avss  20f
+cwop   outp  avss  40f
+cwon   outn  avss  40f
+cwtp   topp  avss  10f
+cwtn   topn  avss  10f
+cwbp   botp  avss  15f
+cwbn   botn  avss  15f
+.ends int1

@@ -1,0 +1,30 @@
+* ----------------------------------------------------------------------------
+* wake_seq_cosim.spice  wake-up sequencer, Icarus co-simulation
+* ----------------------------------------------------------------------------
+.subckt wake_seq clk pd clk_run enable reset_int valid dvdd dvss
+
+* ----------------------------------------------------------------------------
+* inputs, threshold at half of DVDD
+* ----------------------------------------------------------------------------
+ain [%vd(clk dvss) %vd(pd dvss)] [clk_d pd_d] bridge_in
+.model bridge_in adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=20p fall_delay=20p
+
+* ----------------------------------------------------------------------------
+* sequencer
+* ----------------------------------------------------------------------------
+* signoff links the Icarus image named under $ROOT into each run folder, and
+* make builds it as build/wake_seq.vvp. d_cosim defaults to a 1 ns output
+* delay, so it is set to 50 ps, near the kit's gates at 1.2 V.
+aseq [clk_d pd_d] [clk_run_d enable_d reset_int_d valid_d] null sequencer
+.model sequencer d_cosim simulation="ivlng" delay=50p sim_args=["$ROOT/build/wake_seq.vvp"]
+
+* ----------------------------------------------------------------------------
+* outputs, edges and drive of an x1 cell
+* ----------------------------------------------------------------------------
+aout [clk_run_d enable_d reset_int_d valid_d] [%vd(clk_run_o dvss) %vd(enable_o dvss) %vd(reset_int_o dvss) %vd(valid_o dvss)] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high={dvdd} t_rise=0.2n t_fall=0.2n
+rclk_run   clk_run_o   clk_run   1k
+renable    enable_o    enable    1k
+rreset_int reset_int_o reset_int 1k
+rvalid     valid_o     valid     1k
+.ends wake_seq

@@ -1,0 +1,58 @@
+// ----------------------------------------------------------------------------
+// wake_seq.sv  wake-up sequencer for the modulator
+// ----------------------------------------------------------------------------
+`timescale 1ns/1ps
+
+// VALID rises on the falling CLK edge of cycle 2 + N_RST + N_RUN (34 with the
+// default counts), where cycle 1 starts at the first rising edge of clk_run
+// after PD falls, which is PD falling itself when CLK is high.
+module wake_seq #(parameter int N_RST = 16, parameter int N_RUN = 16) (
+    input  logic clk, pd,
+    output logic clk_run, enable, reset_int, valid);
+
+    localparam int WIDTH = $clog2((N_RST > N_RUN ? N_RST : N_RUN) + 1);
+
+    logic [1:0]       sync;
+    logic [WIDTH-1:0] count;
+
+    // clock gate, the only load of the CLK pin
+    assign clk_run = clk & ~pd;
+
+    // Icarus sees no edge on a PD that is already high when the simulation
+    // starts, while the cells reset on its level, so the simulation replays
+    // PD 1 ps after the start.
+`ifdef SYNTHESIS
+    wire pd_reset = pd;
+`else
+    logic pd_reset = 1'b0;
+    initial #0.001 pd_reset = pd;
+    always @(pd) pd_reset = pd;
+`endif
+
+    // reset synchroniser
+    always_ff @(posedge clk_run or posedge pd_reset)
+        if (pd_reset) sync <= 2'b00;
+        else          sync <= {sync[0], 1'b1};
+
+    // sequence on the falling edge
+    always_ff @(negedge clk_run or posedge pd_reset)
+        if (pd_reset) begin
+            enable    <= 1'b0;
+            reset_int <= 1'b1;
+            valid     <= 1'b0;
+            count     <= '0;
+        end else if (!enable) begin
+            enable <= sync[1];
+        end else if (reset_int) begin
+            if (count == WIDTH'(N_RST - 1)) begin
+                reset_int <= 1'b0;
+                count     <= '0;
+            end else begin
+                count <= count + 1'b1;
+            end
+        end else if (!valid) begin
+            if (count == WIDTH'(N_RUN - 1)) valid <= 1'b1;
+            else                            count <= count + 1'b1;
+        end
+
+endmodule

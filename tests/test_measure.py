@@ -1,0 +1,140 @@
+# ----------------------------------------------------------------------------
+# test_measure.py  known answers for the wake-up measurements
+# ----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from ashdelta import measure
+from ashdelta.waves import WaveError
+from synthetic import PERIOD, modulator_waves, square
+
+FULL_SCALE = 1.6
+
+
+# valid time
+def test_valid_time_from_pd_fall_to_valid_rise():
+    time = np.linspace(0, 10e-6, 10001)
+    pd = np.where(time < 1e-6, 1.2, 0.0)
+    valid = np.where(time > 7.25e-6, 1.2, 0.0)
+    seconds, at = measure.valid_time(time, pd, valid, 0.6)
+    assert seconds == pytest.approx(6.25e-6, abs=2e-9)
+    assert at == pytest.approx(7.25e-6, abs=2e-9)
+
+
+def test_valid_time_ignores_valid_before_release():
+    time = np.linspace(0, 10e-6, 10001)
+    pd = np.where(time < 2e-6, 1.2, 0.0)
+    valid = np.where((time > 0.5e-6) & (time < 1e-6) | (time > 5e-6), 1.2, 0.0)
+    seconds, _ = measure.valid_time(time, pd, valid, 0.6)
+    assert seconds == pytest.approx(3e-6, abs=2e-9)
+
+
+def test_valid_time_needs_a_falling_pd():
+    time = np.linspace(0, 10e-6, 1001)
+    rising_pd = np.where(time < 1e-6, 0.0, 1.2)
+    valid = np.where(time > 5e-6, 1.2, 0.0)
+    with pytest.raises(WaveError):
+        measure.valid_time(time, rising_pd, valid, 0.6)
+
+
+def test_valid_time_needs_valid():
+    time = np.linspace(0, 10e-6, 1001)
+    pd = np.where(time < 1e-6, 1.2, 0.0)
+    with pytest.raises(WaveError):
+        measure.valid_time(time, pd, np.zeros_like(time), 0.6)
+
+
+# corrected mean
+@pytest.mark.parametrize("x", [0.3, -0.45, 0.05])
+def test_corrected_mean_of_an_ideal_loop_is_the_input(x):
+    time, clk, bs, y1, _, _ = modulator_waves(x, 120)
+    start = 1e-6 + 20.5 * PERIOD
+    value, bit_mean, _ = measure.corrected_mean(time, clk, bs, y1, 0.5, start, FULL_SCALE)
+    assert value == pytest.approx(x, abs=1e-9)
+    assert abs(bit_mean - x) > 1e-4
+
+
+def test_corrected_mean_window_and_decisions():
+    x = 0.3
+    time, clk, bs, y1, decisions, states = modulator_waves(x, 120)
+    start = 1e-6 + 20.5 * PERIOD
+    value, bit_mean, (first, last) = measure.corrected_mean(time, clk, bs, y1, 0.5, start, FULL_SCALE)
+    sampling = PERIOD / 40
+    assert first == pytest.approx(1e-6 + 21 * PERIOD, abs=sampling)
+    assert last == pytest.approx(1e-6 + 85 * PERIOD, abs=sampling)
+    assert bit_mean == pytest.approx(decisions[21:85].mean())
+
+    # a window one cycle late, or the weight doubled, gives another answer
+    shifted = decisions[22:86].mean() + (states[86] - states[22]) / 16
+    assert shifted == pytest.approx(x)
+    wrong_alignment = decisions[22:86].mean() + (states[85] - states[21]) / 16
+    doubled = bit_mean + (states[85] - states[21]) / 8
+    assert abs(wrong_alignment - x) > 0.01 or abs(doubled - x) > 0.01
+
+
+def test_corrected_mean_sign_of_the_integrator():
+    x = 0.3
+    time, clk, bs, y1, _, _ = modulator_waves(x, 120)
+    start = 1e-6 + 20.5 * PERIOD
+    value, _, _ = measure.corrected_mean(time, clk, bs, -y1, 0.5, start, FULL_SCALE)
+    assert abs(value - x) > 0.005
+
+
+def test_corrected_mean_fails_on_a_short_record():
+    time, clk, bs, y1, _, _ = modulator_waves(0.3, 80)
+    with pytest.raises(WaveError):
+        measure.corrected_mean(time, clk, bs, y1, 0.5, 1e-6 + 20.5 * PERIOD, FULL_SCALE)
+
+
+# power
+def test_average_power_of_two_supplies():
+    time = np.linspace(0, 1e-6, 1001)
+    avdd = np.full_like(time, 3.3)
+    dvdd = np.full_like(time, 1.2)
+    iavdd = np.where(time < 0.5e-6, 1e-3, 0.5e-3)
+    idvdd = np.full_like(time, 0.1e-3)
+    power = measure.average_power(time, [(avdd, iavdd), (dvdd, idvdd)], 0.25e-6, 0.75e-6)
+    assert power == pytest.approx(3.3 * 0.75e-3 + 1.2 * 0.1e-3, rel=1e-3)
+
+
+def test_average_power_window_outside_the_record():
+    time = np.linspace(0, 1e-6, 101)
+    supply = [(np.ones_like(time), np.ones_like(time))]
+    with pytest.raises(WaveError):
+        measure.average_power(time, supply, 0.5e-6, 2e-6)
+
+
+# phases
+@pytest.mark.parametrize("narrow_first", [True, False])
+def test_high_times_finds_the_narrowest(narrow_first):
+    time = np.linspace(0, 2e-6, 200001)
+    one = square(time, 200e-9, 90e-9 if narrow_first else 95e-9)
+    two = square(time, 200e-9, 95e-9 if narrow_first else 90e-9, start=100e-9)
+    narrowest = min(measure.high_times(time, wave, 0.5, 0, 2e-6).min() for wave in (one, two))
+    assert narrowest == pytest.approx(90e-9, abs=0.1e-9)
+
+
+def test_high_times_sees_a_runt():
+    time = np.linspace(0, 1e-6, 100001)
+    wave = square(time, 200e-9, 95e-9)
+    wave[(time > 550e-9) & (time < 560e-9)] = 1.0
+    assert measure.high_times(time, wave, 0.5, 0, 1e-6).min() == pytest.approx(10e-9, abs=0.2e-9)
+
+
+@pytest.mark.parametrize("order", [(12e-9, 30e-9), (30e-9, 12e-9)])
+def test_decision_margin_takes_the_least(order):
+    time = np.linspace(0, 1e-6, 100001)
+    phase = square(time, 200e-9, 95e-9, start=100e-9)
+    falls = [100e-9 + 95e-9 + 200e-9, 100e-9 + 95e-9 + 400e-9]
+    decision = np.zeros_like(time)
+    decision[time > falls[0] + order[0]] = 1.0
+    decision[time > falls[1] + order[1]] = 0.0
+    margin = measure.decision_margin(time, phase, decision, 0.5, 0, 1e-6)
+    assert margin == pytest.approx(12e-9 - 0.5e-9, abs=0.2e-9)
+
+
+def test_decision_margin_is_negative_inside_the_phase():
+    time = np.linspace(0, 1e-6, 100001)
+    phase = square(time, 200e-9, 95e-9, start=100e-9)
+    decision = np.where(time > 340e-9, 1.0, 0.0)
+    assert measure.decision_margin(time, phase, decision, 0.5, 0, 1e-6) < 0
