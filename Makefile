@@ -6,7 +6,7 @@ SIGNOFF  ?= signoff
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all logic wakeup test pytest signoff pending clean
+.PHONY: all logic wakeup plots test pytest signoff pending clean
 
 all: wakeup
 
@@ -17,6 +17,12 @@ logic: build/wake_seq.vvp build/wake_seq_cells.spice
 # wake-up at tt
 wakeup: logic
 	$(SIGNOFF) sim signoff/ashdelta.toml wakeup --corner tt
+
+# datasheet figure from the last wake-up run at tt
+WAKEUP_TT := build/signoff/ashdelta.sim.wakeup/spec/wakeup/tt/wakeup.dat
+
+plots:
+	$(PYTHON) -m ashdelta.plots $(WAKEUP_TT) doc/wakeup_tt.png "tt, 3.3 V, 27 C (schematic)"
 
 # what CI runs
 test: pytest signoff pending

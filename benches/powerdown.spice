@@ -9,6 +9,10 @@ powerdown: supply and reference current in power-down, clock running
 .param refp = 2.3
 .param refn = 0.7
 
+* The off stacks of the clock generator float at slow, so every node gets
+* 1 Tohm to ground (at most 3.6 pA a node, counted in the figure).
+.options rshunt=1e12 reltol=1e-3
+
 * supplies through 1 ohm
 vavdd avdd_src 0 {vdd}
 ravdd avdd_src avdd 1

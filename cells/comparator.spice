@@ -45,9 +45,13 @@ xsan  sa   oa   avss avss sg13_hv_nmos w=2u   l=0.45u
 xsap  sa   oa   avdd avdd sg13_hv_pmos w=1u   l=0.8u
 xsbn  sb   ob   avss avss sg13_hv_nmos w=2u   l=0.45u
 xsbp  sb   ob   avdd avdd sg13_hv_pmos w=1u   l=0.8u
+* pd clears the latch to q = 0. The symmetric latch otherwise powers up at
+* its metastable point, where both NOR gates and the output stages conduct.
 xl1n1 l1   sb   avss avss sg13_hv_nmos w=1u   l=0.45u
 xl1n2 l1   l2   avss avss sg13_hv_nmos w=1u   l=0.45u
-xl1p1 l1x  sb   avdd avdd sg13_hv_pmos w=4u   l=0.4u
+xl1n3 l1   pd   avss avss sg13_hv_nmos w=1u   l=0.45u
+xl1p3 l1w  pd   avdd avdd sg13_hv_pmos w=4u   l=0.4u
+xl1p1 l1x  sb   l1w  avdd sg13_hv_pmos w=4u   l=0.4u
 xl1p2 l1   l2   l1x  avdd sg13_hv_pmos w=4u   l=0.4u
 xl2n1 l2   sa   avss avss sg13_hv_nmos w=1u   l=0.45u
 xl2n2 l2   l1   avss avss sg13_hv_nmos w=1u   l=0.45u

@@ -84,7 +84,48 @@ the schematic.
      - d_cosim and adc_bridge default to 1 ns delays
      - 50 ps and 20 ps, close to the gate level (0.66 ns)
 
-3 Whole circuit
+3 Switches, clocks and shifters
+===============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - tgate Ron 1147 ohm near 2.0 V at slow (scratch Ron deck)
+     - the NMOS is nearly off there and the first PMOS was too narrow
+     - NMOS 6/0.45 um and PMOS 16/0.4 um, for 644 ohm at slow
+   * - phi1d fell 1.86 ns after phi1 at tt (clkgen bench)
+     - the 30 um rppd of the delay was long
+     - 24 um, for 1.59 ns at tt, 1.37 ns at fast and 1.86 ns at slow
+   * - clkgen operating point failed at ss, -40 C, 3.0 V
+     - the inner nodes of off series stacks in the NOR and NAND gates float
+       when cold
+     - ``.options rshunt=1e12`` in every deck that holds clkgen; the circuit
+       is unchanged
+   * - whole-circuit transient stopped with "timestep too small" a few ns
+       after a clock edge, with r3_cmc "vmax" warnings from clkgen
+     - the rppd resistors of the four logic delays carried rail-to-rail
+       levels, so a terminal sat up to AVDD above the resistor's bulk, outside
+       the model's voltage range
+     - each delay is now a slow PMOS (1.7/1 um and 1/1.1 um) charging the same
+       96 fF cap_cmim, with a fast NMOS reset; four devices fewer, and the
+       spread over corners fell from about 36 % to 19 % (clkgen bench)
+   * - singular matrix at a PSP gate in the clkgen bench load
+     - one lumped wide device stood for the switch load, with a floating
+       subcircuit node
+     - the bench loads each phase with four real tgates returned through
+       rppd
+   * - clkgen bench ran past 10 minutes
+     - a 0.02 ns print step also set the largest time step
+     - 0.1 ns; the bench takes 8 to 11 minutes a corner
+   * - comparator bench figures wrong in the first run
+     - lsdn's dvdd pin was tied to AVDD in the deck
+     - tied to DVDD; the figures at tt did not change
+
+4 Whole circuit
 ===============
 
 .. list-table::
@@ -104,6 +145,12 @@ the schematic.
        the tighter tolerance
      - the whole-circuit decks run at the default reltol of 1e-3; the block
        benches keep 1e-4
+   * - power-down current 791 uA at tt (powerdown, tt), 0.57 uA at fast
+     - the comparator's NOR latch started at its metastable point (q = qb =
+       0.96 V), so both NOR gates, the output inverters and dacsel conducted;
+       at fast the transient pushed it off the point, at tt nothing did
+     - pd clears the latch to q = 0 through a third input of one NOR gate;
+       the operating point at tt then draws 3.7 nA from AVDD
    * - a supply ramp from zero with ``uic`` stopped at 265 ns with
        "timestep too small"
      - every latch passes through its metastable point during the ramp
@@ -111,5 +158,9 @@ the schematic.
    * - 3 us of the whole circuit took 294 s of CPU (wakeup, tt)
      - ngspice cuts trtol to 1 when XSPICE devices are present, and the
        device load takes 80 % of the time for 422 PSP instances
-     - open: raising trtol for the XSPICE devices (``xtrtol``) to 3 or 7
-       stopped at 1.08 us with "timestep too small", so the default stays
+     - open: raising trtol for the XSPICE devices (``xtrtol``) to 2, 3 or
+       7, the trapezoidal method, or ``chgtol=1e-13`` each stopped a run
+       with "timestep too small" as a phase switched, also after the clkgen
+       delays lost their resistors; ``xtrtol=7`` with a 0.2 ns largest step
+       ran through but no faster. The default stays, and a wakeup run takes
+       36 to 43 minutes of CPU a corner against the 8 minutes planned
