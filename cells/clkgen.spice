@@ -75,12 +75,6 @@ xstp  stop run  avdd avdd sg13_hv_pmos w=2.5u l=0.4u
 * ----------------------------------------------------------------------------
 * phase 1
 * ----------------------------------------------------------------------------
-* Each delay charges a cap_cmim through a long PMOS with full gate drive
-* instead of an rppd, because a resistor carrying logic levels is biased
-* outside the r3_cmc model's voltage range and stalls the transient. The
-* PMOS loses mobility with temperature about as fast as it gains drive from
-* supply and threshold, so the delays move by less than 20 % over corners.
-
 * non-overlap gate
 xn1a  n1   ckb  avss avss sg13_hv_nmos w=1u   l=0.45u
 xn1b  n1   g2   avss avss sg13_hv_nmos w=1u   l=0.45u
@@ -94,11 +88,12 @@ xp1n  p1   a1   avss avss sg13_hv_nmos w=1u   l=0.45u
 xp1p  p1   a1   avdd avdd sg13_hv_pmos w=2.5u l=0.4u
 
 * fall delay of phi1d
-xs1p  r1   p1   avdd avdd sg13_hv_pmos w=1.7u l=1u    $ slow charge, about 1.5 ns
-xs1n  r1   p1   avss avss sg13_hv_nmos w=1u   l=0.45u
+xr1   p1   r1   avss rppd w=0.5u l=24u b=0       $ about 1.5 ns
 xc1   r1   avss cap_cmim w=8u l=8u
-xr1n  dl1  r1   avss avss sg13_hv_nmos w=1u   l=0.45u
-xr1p  dl1  r1   avdd avdd sg13_hv_pmos w=2.5u l=0.4u
+xr1an r1a  r1   avss avss sg13_hv_nmos w=0.5u l=0.45u
+xr1ap r1a  r1   avdd avdd sg13_hv_pmos w=1u   l=0.4u
+xr1bn dl1  r1a  avss avss sg13_hv_nmos w=1u   l=0.45u
+xr1bp dl1  r1a  avdd avdd sg13_hv_pmos w=2.5u l=0.4u
 xd1an nd1  p1   avss avss sg13_hv_nmos w=1u   l=0.45u
 xd1bn nd1  dl1  avss avss sg13_hv_nmos w=1u   l=0.45u
 xd1ap nd1t p1   avdd avdd sg13_hv_pmos w=4u   l=0.4u
@@ -107,11 +102,12 @@ xd1cn pd1  nd1  avss avss sg13_hv_nmos w=1u   l=0.45u
 xd1cp pd1  nd1  avdd avdd sg13_hv_pmos w=2.5u l=0.4u
 
 * gap delay into phase 2
-xt1p  rg1  phi1d avdd avdd sg13_hv_pmos w=1u   l=1.1u  $ gap over 2 ns at fast
-xt1n  rg1  phi1d avss avss sg13_hv_nmos w=1u   l=0.45u
+xr2   phi1d rg1 avss rppd w=0.5u l=50u b=0       $ gap over 2 ns at fast
 xc2   rg1  avss cap_cmim w=8u l=8u
-xg1n  g1   rg1  avss avss sg13_hv_nmos w=1u   l=0.45u
-xg1p  g1   rg1  avdd avdd sg13_hv_pmos w=2.5u l=0.4u
+xg1an g1a  rg1  avss avss sg13_hv_nmos w=0.5u l=0.45u
+xg1ap g1a  rg1  avdd avdd sg13_hv_pmos w=1u   l=0.4u
+xg1bn g1   g1a  avss avss sg13_hv_nmos w=1u   l=0.45u
+xg1bp g1   g1a  avdd avdd sg13_hv_pmos w=2.5u l=0.4u
 
 * drivers, 0.5 pF each
 xo1an o1a  p1   avss avss sg13_hv_nmos w=1u   l=0.45u
@@ -147,11 +143,12 @@ xp2n  p2   a2   avss avss sg13_hv_nmos w=1u   l=0.45u
 xp2p  p2   a2   avdd avdd sg13_hv_pmos w=2.5u l=0.4u
 
 * fall delay of phi2d
-xs2p  r2   p2   avdd avdd sg13_hv_pmos w=1.7u l=1u    $ slow charge, about 1.5 ns
-xs2n  r2   p2   avss avss sg13_hv_nmos w=1u   l=0.45u
+xr3   p2   r2   avss rppd w=0.5u l=24u b=0       $ about 1.5 ns
 xc3   r2   avss cap_cmim w=8u l=8u
-xr2n  dl2  r2   avss avss sg13_hv_nmos w=1u   l=0.45u
-xr2p  dl2  r2   avdd avdd sg13_hv_pmos w=2.5u l=0.4u
+xr2an r2a  r2   avss avss sg13_hv_nmos w=0.5u l=0.45u
+xr2ap r2a  r2   avdd avdd sg13_hv_pmos w=1u   l=0.4u
+xr2bn dl2  r2a  avss avss sg13_hv_nmos w=1u   l=0.45u
+xr2bp dl2  r2a  avdd avdd sg13_hv_pmos w=2.5u l=0.4u
 xd2an nd2  p2   avss avss sg13_hv_nmos w=1u   l=0.45u
 xd2bn nd2  dl2  avss avss sg13_hv_nmos w=1u   l=0.45u
 xd2ap nd2t p2   avdd avdd sg13_hv_pmos w=4u   l=0.4u
@@ -160,11 +157,12 @@ xd2cn pd2  nd2  avss avss sg13_hv_nmos w=1u   l=0.45u
 xd2cp pd2  nd2  avdd avdd sg13_hv_pmos w=2.5u l=0.4u
 
 * gap delay into phase 1
-xt2p  rg2  phi2d avdd avdd sg13_hv_pmos w=1u   l=1.1u  $ gap over 2 ns at fast
-xt2n  rg2  phi2d avss avss sg13_hv_nmos w=1u   l=0.45u
+xr4   phi2d rg2 avss rppd w=0.5u l=50u b=0       $ gap over 2 ns at fast
 xc4   rg2  avss cap_cmim w=8u l=8u
-xg2n  g2   rg2  avss avss sg13_hv_nmos w=1u   l=0.45u
-xg2p  g2   rg2  avdd avdd sg13_hv_pmos w=2.5u l=0.4u
+xg2an g2a  rg2  avss avss sg13_hv_nmos w=0.5u l=0.45u
+xg2ap g2a  rg2  avdd avdd sg13_hv_pmos w=1u   l=0.4u
+xg2bn g2   g2a  avss avss sg13_hv_nmos w=1u   l=0.45u
+xg2bp g2   g2a  avdd avdd sg13_hv_pmos w=2.5u l=0.4u
 
 * drivers, 0.5 pF each
 xo5an o5a  p2   avss avss sg13_hv_nmos w=1u   l=0.45u

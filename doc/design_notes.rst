@@ -105,14 +105,19 @@ the schematic.
        when cold
      - ``.options rshunt=1e12`` in every deck that holds clkgen; the circuit
        is unchanged
-   * - whole-circuit transient stopped with "timestep too small" a few ns
-       after a clock edge, with r3_cmc "vmax" warnings from clkgen
-     - the rppd resistors of the four logic delays carried rail-to-rail
-       levels, so a terminal sat up to AVDD above the resistor's bulk, outside
-       the model's voltage range
-     - each delay is now a slow PMOS (1.7/1 um and 1/1.1 um) charging the same
-       96 fF cap_cmim, with a fast NMOS reset; four devices fewer, and the
-       spread over corners fell from about 36 % to 19 % (clkgen bench)
+   * - r3_cmc "vmax" warnings from the clkgen delays, and a whole-circuit
+       run with a loosened XSPICE trtol that stopped with "timestep too
+       small" while such a delay node swung
+     - the rppd resistors of the four logic delays carry rail-to-rail
+       levels, so a terminal sits up to AVDD above the resistor's bulk,
+       outside the model's voltage range
+     - open: a version with each delay made of a slow PMOS (1.7/1 um and
+       1/1.1 um) charging the same 96 fF met the clkgen bench at every
+       corner, but the whole-circuit wakeup run with it stopped with
+       "timestep too small" at 3.7 us (tt), 2.4 us (slow) and 18.0 us
+       (fast) at the default tolerances, where the rppd version runs
+       through at every corner. The rppd delays stay until the cause is
+       found
    * - singular matrix at a PSP gate in the clkgen bench load
      - one lumped wide device stood for the switch load, with a floating
        subcircuit node

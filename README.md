@@ -35,7 +35,37 @@ delayed phases.
 
 ## 2 Results
 
-RESULTS_TABLE
+The table below gives the locked rows and the project's own rows. Every
+figure is from the schematic (no layout is drawn yet), from `signoff run` on
+the configuration `signoff/ashdelta.toml`, worst of tt, slow and fast unless
+a corner is named. Rows marked open stand in `signoff/pending` with their
+reason.
+
+| row | figure | limit | tt | slow | fast | bench |
+|---|---|---|---|---|---|---|
+| active_power | active_mw | at most 4 mW at tt | WK_ACTIVE | | | wakeup |
+| powerdown_current | ipd_ua | at most 2 uA | 0.010 | 0.004 | 0.577 | powerdown |
+| valid_time | valid_us | at most 20 us | WK_VALID | | | wakeup |
+| corrected_mean_tt, corrected_mean | cmean | 0.28 to 0.32 | WK_CMEAN | | | wakeup |
+| model_agreement | model_error | -0.01 to 0.01 | open (no model yet) | | | wakeup |
+| ota1_gain | gain_db | at least 60 dB | 64.4 | 63.3 | 65.0 | ota1 |
+| ota1_phase_margin | pm_deg | at least 60 deg | 83.2 | 84.4 | 82.1 | ota1 |
+| ota2_phase_margin | pm_deg | at least 45 deg | 75.5 | 75.8 | 74.9 | ota2 |
+| cmfb1_recovery | recover_ns | at most 90 ns | 38.9 | 36.9 | 42.7 | cmfb1 |
+| cmfb2_recovery | recover_ns | at most 90 ns | 21.0 | 20.5 | 22.1 | cmfb2 |
+| int1_settling | settle_ns | at most 90 ns | 20.9 | 26.7 | 17.1 | settle |
+| bias_startup, bias_startup_project | start_us | at most 5 us, own 2 us | 0.21 | 0.18 | 0.24 | startup |
+| lsup_flips | flips | 1 at AVDD 3.0/3.6 V, DVDD 1.08/1.32 V | 1 | 1 | 1 | lsup |
+| lsup_delay | delay_ns | at most 10 ns | 1.17 | 1.51 | 0.99 | lsup |
+| lsup_duty | duty_ns | at most 2 ns | 0.34 | 0.63 | 0.18 | lsup |
+| decision_before_feedback | q_after_phi2d_ns | at least 1 ns | WK_Q | | | wakeup |
+| phase_width | min_phase_ns | at least 90 ns | WK_PHASE | | | wakeup |
+| ota1_offset, comparator_offset | vos_fs | 0.01, 0.02 of full scale | open (offsets bench) | | | offsets |
+| sndr | sndr_db | at least 68 dB | open (model) | | | sndr |
+| logic and flow rows | | | open (sequencer bench and flow) | | | logic, flow |
+
+The extracted rows (ota1_gain, ota1_phase_margin, cmfb1_recovery,
+int1_settling) are held to the schematic until the first integrator is drawn.
 
 ## 3 Use
 
