@@ -12,7 +12,7 @@ all: wakeup
 
 include mk/logic.mk
 
-logic: build/wake_seq.vvp build/wake_seq_cells.spice
+logic: wake_seq
 
 # wake-up at tt
 wakeup: logic

@@ -168,4 +168,4 @@ the schematic.
        with "timestep too small" as a phase switched, also after the clkgen
        delays lost their resistors; ``xtrtol=7`` with a 0.2 ns largest step
        ran through but no faster. The default stays, and a wakeup run takes
-       36 to 43 minutes of CPU a corner against the 8 minutes planned
+       35 to 39 minutes of CPU a corner against the 8 minutes planned

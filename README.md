@@ -36,17 +36,17 @@ delayed phases.
 ## 2 Results
 
 The table below gives the locked rows and the project's own rows. Every
-figure is from the schematic (no layout is drawn yet), from `signoff run` on
+figure is from the schematic (no layout is drawn yet), from the CI runs of `signoff run` on
 the configuration `signoff/ashdelta.toml`, worst of tt, slow and fast unless
 a corner is named. Rows marked open stand in `signoff/pending` with their
 reason.
 
 | row | figure | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|---|
-| active_power | active_mw | at most 4 mW at tt | WK_ACTIVE | | | wakeup |
+| active_power | active_mw | at most 4 mW at tt | 2.24 | | | wakeup |
 | powerdown_current | ipd_ua | at most 2 uA | 0.010 | 0.004 | 0.577 | powerdown |
-| valid_time | valid_us | at most 20 us | WK_VALID | | | wakeup |
-| corrected_mean_tt, corrected_mean | cmean | 0.28 to 0.32 | WK_CMEAN | | | wakeup |
+| valid_time | valid_us | at most 20 us | 6.53 | 6.53 | 6.53 | wakeup |
+| corrected_mean_tt, corrected_mean | cmean | 0.28 to 0.32 | 0.3005 | 0.3005 | 0.3009 | wakeup |
 | model_agreement | model_error | -0.01 to 0.01 | open (no model yet) | | | wakeup |
 | ota1_gain | gain_db | at least 60 dB | 64.4 | 63.3 | 65.0 | ota1 |
 | ota1_phase_margin | pm_deg | at least 60 deg | 83.2 | 84.4 | 82.1 | ota1 |
@@ -58,11 +58,16 @@ reason.
 | lsup_flips | flips | 1 at AVDD 3.0/3.6 V, DVDD 1.08/1.32 V | 1 | 1 | 1 | lsup |
 | lsup_delay | delay_ns | at most 10 ns | 1.17 | 1.51 | 0.99 | lsup |
 | lsup_duty | duty_ns | at most 2 ns | 0.34 | 0.63 | 0.18 | lsup |
-| decision_before_feedback | q_after_phi2d_ns | at least 1 ns | WK_Q | | | wakeup |
-| phase_width | min_phase_ns | at least 90 ns | WK_PHASE | | | wakeup |
+| decision_before_feedback | q_after_phi2d_ns | at least 1 ns | 3.77 | 4.36 | 3.34 | wakeup |
+| phase_width | min_phase_ns | at least 90 ns | 92.7 | 91.5 | 93.5 | wakeup |
 | ota1_offset, comparator_offset | vos_fs | 0.01, 0.02 of full scale | open (offsets bench) | | | offsets |
 | sndr | sndr_db | at least 68 dB | open (model) | | | sndr |
 | logic and flow rows | | | open (sequencer bench and flow) | | | logic, flow |
+
+The wake-up at tt from the same run is shown below (schematic, drawn by
+`ashdelta/plots.py` from the wakeup bench's record of that run).
+
+![wake-up at tt](doc/wakeup_tt.png)
 
 The extracted rows (ota1_gain, ota1_phase_margin, cmfb1_recovery,
 int1_settling) are held to the schematic until the first integrator is drawn.
@@ -77,7 +82,8 @@ everything that failed stands in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make` | builds the sequencer and runs the whole-circuit wake-up at tt, printing its figures |
+| `make` | builds the sequencer and runs the whole-circuit wake-up at tt, printing its figures (about 40 minutes of CPU) |
+| `make plots` | redraws `doc/wakeup_tt.png` from the last `make` run |
 | `make test` | what CI runs: the Python tests, `signoff run` on every configuration in `signoff/`, then the pending list |
 
 PD must be held high while AVDD or DVDD ramps. While DVDD is absent the PD
