@@ -27,7 +27,198 @@ current, and VALID rises a fixed number of clock cycles after PD is released.
 
 The macro has the pins below.
 
-===.. list-table::
+=============  =========  ============  ==================================================
+pin            direction  domain        function
+=============  =========  ============  ==================================================
+AVDD, AVSS     supply     3.0-3.6 V     analog supply and ground
+DVDD, DVSS     supply     1.08-1.32 V   interface supply; DVSS is joined to AVSS outside
+VINP, VINN     input      analog        x = (VINP - VINN)/(VREFP - VREFN)
+VREFP, VREFN   input      analog        2.3 V and 0.7 V nominal, 1.6 V differential full scale
+CLK            input      DVDD          5.12 MHz, 50 % duty
+PD             input      DVDD          power-down, active high, asynchronous
+BS             output     DVDD          decision, 1 for +1; changes after CLK rises
+VALID          output     DVDD          corrected mean valid; falls with PD
+=============  =========  ============  ==================================================
+
+3 Operation
+===========
+
+3.1 Conversion
+--------------
+
+CLK high is phi1 and CLK low is phi2, less the non-overlap gap. The
+integrators sample in phi1 and integrate in phi2. The comparator strobes the
+second integrator on phi1 rising, after phi2d has fallen, and its SR latch
+holds the decision through the next phi2, in which it selects the references
+for both integrators. In units of full scale the loop obeys
+
+.. code-block:: text
+
+   y1[k] = y1[k-1] + 0.25 (x - d[k-1])
+   y2[k] = y2[k-1] + y1[k-1] - 0.5 d[k-1]
+   d[k]  = sign(y2[k])
+
+and BS maps to d = +1 when high and -1 when low.
+
+3.2 Wake-up
+-----------
+
+PD high holds every bias gate at its rail, opens the bias start-up and the
+VCM divider, stops the phases, clears the comparator's latch and resets the
+sequencer. CLK may keep running in power-down, and it drives one gate only.
+After PD falls, the events follow in the order below. Cycle 1 begins at the
+first rising CLK edge after PD falls.
+
+======  ==============================================================
+cycle   event
+======  ==============================================================
+0       PD falls, the bias starts without a clock (0.2 us)
+2.5     enable rises on a falling CLK edge and the phases start; the
+        integrators are held in reset (Cint shorted)
+18.5    reset released (N_RST = 16)
+34.5    VALID rises (N_RUN = 16), 6.53 us after PD at every corner
+======  ==============================================================
+
+3.3 Corrected mean
+------------------
+
+The corrected mean reads a DC input without a decimator. With d = +/-1 from BS
+and y1 the first integrator's differential state in units of VREFP - VREFN,
+it is mean(d) + (y1 at the end - y1 at the start)/16 over the 64 cycles after
+VALID. The two samples of y1 are taken at the rising CLK edges that end the
+phi2 before the window and the window's last phi2, so they enclose exactly
+the 64 decisions that the first integrator subtracts. It removes the quantizer
+residue and leaves offset, gain and settling error.
+
+3.4 Supplies
+------------
+
+PD must be held high while AVDD or DVDD ramps. While DVDD is absent the PD
+level shifter keeps the analog side powered down. VREFP, VREFN, VINP and VINN
+must not rise above AVDD while it ramps, because the VCM divider's PMOS switch
+would forward-bias its well.
+
+4 Characteristics
+=================
+
+The figures below are from the schematic, with junction areas and estimated
+wire loads, in ngspice through the CI runs of ``signoff run
+signoff/ashdelta.toml``. The wake-up figures are from the whole circuit with
+the sequencer co-simulated in Icarus, DC input at x = 0.3, inputs through
+500 ohm, references through 100 ohm, CLK and PD through 50 ohm with 1 ns
+edges. No layout is drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 12 12 12 14
+
+   * - parameter
+     - limit
+     - tt
+     - slow
+     - fast
+     - bench
+   * - active power, all supplies and references
+     - at most 4 mW at tt
+     - 2.24 mW
+     - not a row
+     - not a row
+     - wakeup
+   * - power-down current, CLK running
+     - at most 2 uA
+     - 0.010 uA
+     - 0.004 uA
+     - 0.577 uA
+     - powerdown
+   * - PD release to VALID
+     - at most 20 us
+     - 6.53 us
+     - 6.53 us
+     - 6.53 us
+     - wakeup
+   * - corrected mean at x = 0.3, untrimmed
+     - 0.28 to 0.32
+     - 0.3005
+     - 0.3005
+     - 0.3009
+     - wakeup
+   * - narrowest phase, enable to VALID
+     - at least 90 ns
+     - 92.7 ns
+     - 91.5 ns
+     - 93.5 ns
+     - wakeup
+   * - phi2d falling to a decision edge
+     - at least 1 ns
+     - 3.77 ns
+     - 4.36 ns
+     - 3.34 ns
+     - wakeup
+   * - ota1 DC gain
+     - at least 60 dB
+     - 64.4 dB
+     - 63.3 dB
+     - 65.0 dB
+     - ota1
+   * - ota1 phase margin, worst of phi1, phi2, reset
+     - at least 60 deg
+     - 83.2 deg
+     - 84.4 deg
+     - 82.1 deg
+     - ota1
+   * - ota2 phase margin, worst of phi1, phi2, reset
+     - at least 45 deg
+     - 75.5 deg
+     - 75.8 deg
+     - 74.9 deg
+     - ota2
+   * - CMFB recovery, first and second OTA
+     - at most 90 ns
+     - 38.9, 21.0 ns
+     - 36.9, 20.5 ns
+     - 42.7, 22.1 ns
+     - cmfb1, cmfb2
+   * - first integrator settling to 0.1 %
+     - at most 90 ns
+     - 20.9 ns
+     - 26.7 ns
+     - 17.1 ns
+     - settle
+   * - bias start after PD release or supply ramp
+     - at most 2 us (own)
+     - 0.21 us
+     - 0.18 us
+     - 0.24 us
+     - startup
+   * - level shifter delay, worst of four supply pairs
+     - at most 10 ns (own)
+     - 1.17 ns
+     - 1.51 ns
+     - 0.99 ns
+     - lsup
+   * - CLK duty distortion in the shifter
+     - at most 2 ns (own)
+     - 0.34 ns
+     - 0.63 ns
+     - 0.18 ns
+     - lsup
+
+.. figure:: wakeup_tt.png
+
+   Wake-up at tt with x = 0.3 (schematic, wakeup bench of the CI run, drawn
+   by ``ashdelta/plots.py``).
+
+The rows still open are listed in ``signoff/pending``: the model and its
+SNDR, the offsets under mismatch, the sequencer's own bench and flow, the
+drawn first integrator with its extracted rows, and the supply-ramp bench.
+
+5 Blocks
+========
+
+Each block is one SPICE subcircuit in ``cells/``. The table gives its
+topology and its current at tt from its own bench (schematic).
+
+.. list-table::
    :header-rows: 1
    :widths: 12 68 20
 
