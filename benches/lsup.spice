@@ -13,11 +13,11 @@ vdvdd dvdd_s 0 {dvdd}
 rdvdd dvdd_s dvdd 1
 vavss avss 0 0
 
-* ----------------------------------------------------------------------------
 * The off stacks of the clkgen load float at slow, so every node gets
 * 1 Tohm to ground for the operating point.
 .option rshunt=1e12
 
+* ----------------------------------------------------------------------------
 * CLK path, loaded by clkgen
 * ----------------------------------------------------------------------------
 vclk  clk_s 0 pulse(0 {dvdd} {t0} 1n 1n {half-1n} {period})
