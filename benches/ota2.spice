@@ -79,7 +79,7 @@ vselnb selnb  0 {vdd}
 rinp   vcm   xinp  500
 rinn   vcm   xinn  500
 xota   sump  sumn  outpa outna cmc   vbc   ib3   pd    pdb   avdd  0     ota2
-xcmfb  outp  outn  cmc   vcm   vbc   phi1  phi1b phi2  phi2b avdd  0     cmfb
+xcmfb  outp  outn  cmc   vcm   vbc   phi1  phi1b phi2  phi2b rst   rstb  avdd  0     cmfb
 rcmc   ncmcb cmc   1e9
 rbsp   vcm   sump  1e9
 rbsn   vcm   sumn  1e9

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * cmfb.spice  switched-capacitor common-mode feedback
 * ----------------------------------------------------------------------------
-.subckt cmfb outp outn cmc vcm vbc phia phiab phib phibb avdd avss
+.subckt cmfb outp outn cmc vcm vbc phia phiab phib phibb rst rstb avdd avss
 
 * ------------------------------------------------------------ capacitors ----
 * Cc 100 fF and Cs 50 fF each side
@@ -25,4 +25,30 @@ xnon   topn  phib  outn  avss sg13_hv_nmos w=1u l=0.45u ng=1
 xpon   topn  phibb outn  avdd sg13_hv_pmos w=2u l=0.45u ng=1
 xncp   botp  phib  cmc   avss sg13_hv_nmos w=1u l=0.45u ng=1
 xncn   botn  phib  cmc   avss sg13_hv_nmos w=1u l=0.45u ng=1
+
+* ------------------------------------------------ reset boost, Cr 200 fF ----
+* The cmc node carries about 350 fF of sink gates besides Cc, so Cs alone
+* removes only a sixth of a charge error each cycle, and a leakage state
+* left over from power-down is still tens of mV out at reset release. Cr
+* refreshes with Cs but shares only while rst is high, through a second
+* switch in series, so the error falls by about half each reset cycle.
+xcrp   toprp botrp cap_cmim w=11.5u l=11.5u
+xcrn   toprn botrn cap_cmim w=11.5u l=11.5u
+xnrap  toprp phia  vcm   avss sg13_hv_nmos w=1u l=0.45u ng=1
+xprap  toprp phiab vcm   avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xnran  toprn phia  vcm   avss sg13_hv_nmos w=1u l=0.45u ng=1
+xpran  toprn phiab vcm   avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xnrbp  botrp phia  vbc   avss sg13_hv_nmos w=1u l=0.45u ng=1
+xnrbn  botrn phia  vbc   avss sg13_hv_nmos w=1u l=0.45u ng=1
+xnrop  toprp phib  midp  avss sg13_hv_nmos w=1u l=0.45u ng=1
+xprop  toprp phibb midp  avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xnron  toprn phib  midn  avss sg13_hv_nmos w=1u l=0.45u ng=1
+xpron  toprn phibb midn  avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xnrsp  midp  rst   outp  avss sg13_hv_nmos w=1u l=0.45u ng=1
+xprsp  midp  rstb  outp  avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xnrsn  midn  rst   outn  avss sg13_hv_nmos w=1u l=0.45u ng=1
+xprsn  midn  rstb  outn  avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xnrcp  botrp phib  midc  avss sg13_hv_nmos w=1u l=0.45u ng=1
+xnrcn  botrn phib  midc  avss sg13_hv_nmos w=1u l=0.45u ng=1
+xnrsc  midc  rst   cmc   avss sg13_hv_nmos w=1u l=0.45u ng=1
 .ends cmfb

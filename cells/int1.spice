@@ -6,7 +6,7 @@
 
 * ------------------------------------------------------------------ OTA -----
 xota   sump  sumn  outp  outn  cmc   vbc   ib    pd    pdb   avdd  avss  ota1
-xcmfb  outp  outn  cmc   vcm   vbc   phi1  phi1b phi2  phi2b avdd  avss  cmfb
+xcmfb  outp  outn  cmc   vcm   vbc   phi1  phi1b phi2  phi2b rst   rstb  avdd  avss  cmfb
 
 * ----------------------------------------------------- sampling, p side -----
 xcsp   topp  botp  cap_cmim w=18.3u l=18.3u
@@ -25,18 +25,16 @@ xsrpn  botn  vrefn selp  selpb avdd  avss  tgate
 xsrnn  botn  vrefp seln  selnb avdd  avss  tgate
 
 * ----------------------------------------------------- integrating caps -----
-xcip   sumn  outp  cap_cmim w=36.5u l=36.5u
-xcin   sump  outn  cap_cmim w=36.5u l=36.5u
+* Cint1 is four units of Cs1, so the 0.25 weight is a count of units
+xcip1  sumn  outp  cap_cmim w=18.3u l=18.3u
+xcip2  sumn  outp  cap_cmim w=18.3u l=18.3u
+xcip3  sumn  outp  cap_cmim w=18.3u l=18.3u
+xcip4  sumn  outp  cap_cmim w=18.3u l=18.3u
+xcin1  sump  outn  cap_cmim w=18.3u l=18.3u
+xcin2  sump  outn  cap_cmim w=18.3u l=18.3u
+xcin3  sump  outn  cap_cmim w=18.3u l=18.3u
+xcin4  sump  outn  cap_cmim w=18.3u l=18.3u
 xrstp  sumn  outp  rst   rstb  avdd  avss  tgate
 xrstn  sump  outn  rst   rstb  avdd  avss  tgate
 
-* ---------------------------------------------------- estimated wire load ---
-cwsp   sump  avss  20f
-cwsn   sumn  avss  20f
-cwop   outp  avss  40f
-cwon   outn  avss  40f
-cwtp   topp  avss  10f
-cwtn   topn  avss  10f
-cwbp   botp  avss  15f
-cwbn   botn  avss  15f
 .ends int1

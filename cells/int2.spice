@@ -6,7 +6,7 @@
 
 * ------------------------------------------------------------------ OTA -----
 xota   sump  sumn  outp  outn  cmc   vbc   ib    pd    pdb   avdd  avss  ota2
-xcmfb  outp  outn  cmc   vcm   vbc   phi1  phi1b phi2  phi2b avdd  avss  cmfb
+xcmfb  outp  outn  cmc   vcm   vbc   phi1  phi1b phi2  phi2b rst   rstb  avdd  avss  cmfb
 
 * ------------------------------------------------ Cs2a, reference branch ----
 xcap   tapp  bapp  cap_cmim w=12.9u l=12.9u
