@@ -93,3 +93,16 @@ def decision_margin(time, phase, decision, threshold, start, stop):
     if not margins:
         raise WaveError("no decision edge follows a phase")
     return min(margins)
+
+
+def drift(time, value, release, valid_at, period):
+    """Value at the reset release less its value one cycle before VALID, at the same phase.
+
+    The release and VALID both follow falling CLK edges, so the reference is
+    taken a whole number of periods after the release.
+    """
+    cycles = round((valid_at - release) / period)
+    if cycles < 2:
+        raise WaveError("VALID does not follow the reset release by two cycles or more")
+    at_release, before_valid = sample(time, value, [release, release + (cycles - 1) * period])
+    return at_release - before_valid

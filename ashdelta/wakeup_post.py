@@ -7,11 +7,13 @@ import sys
 from pathlib import Path
 
 from . import measure
-from .waves import WaveError, read_wrdata
+from .waves import WaveError, read_wrdata, sample
 
 # Currents are those drawn from each source, so positive when it supplies.
 COLUMNS = ["pd", "valid", "clk", "bs", "y1p", "y1n", "refp_src", "refn_src", "avdd_src", "dvdd_src",
-           "iavdd", "idvdd", "irefp", "irefn", "phi1", "phi2", "phi2d", "q", "enable"]
+           "iavdd", "idvdd", "irefp", "irefn", "phi1", "phi2", "phi2d", "q", "enable",
+           "y2p", "y2n", "vcm", "rst", "pd_a"]
+PERIOD = 1 / 5.12e6
 
 
 def cpu_seconds(log):
@@ -45,9 +47,25 @@ def figures(folder, dvdd, avdd):
                     for name in ("phi1", "phi2"))
     margin = measure.decision_margin(time, waves["phi2d"], waves["q"], analog, valid_at, stop)
 
+    # integrator state at reset release, and the power-down state before it
+    pd_at = valid_at - valid_s
+    release_at = measure.crossings(time, waves["rst"], analog, rising=False)
+    release_at = release_at[release_at > pd_at]
+    if release_at.size == 0:
+        raise WaveError("the integrator reset is never released")
+    y1cm = (waves["y1p"] + waves["y1n"]) / 2
+    y2cm = (waves["y2p"] + waves["y2n"]) / 2
+    y1_error = measure.drift(time, y1cm, release_at[0], valid_at, PERIOD)
+    y2_error = measure.drift(time, y2cm, release_at[0], valid_at, PERIOD)
+    vcm_error = measure.drift(time, waves["vcm"], release_at[0], valid_at, PERIOD)
+    y1cm_pd, y2cm_pd = sample(time, y1cm, pd_at - 1e-9)[0], sample(time, y2cm, pd_at - 1e-9)[0]
+    pd_low = waves["pd_a"][time < pd_at].min()
+
     return [("valid_us", valid_s * 1e6), ("cmean", cmean), ("bit_mean", bit_mean), ("active_mw", power * 1e3),
             ("min_phase_ns", narrowest * 1e9), ("q_after_phi2d_ns", margin * 1e9),
-            ("cpu_s", cpu_seconds(folder / "run.log"))]
+            ("y1_cm_error_mv", abs(y1_error) * 1e3), ("y2_cm_error_mv", abs(y2_error) * 1e3),
+            ("vcm_error_mv", abs(vcm_error) * 1e3), ("y1_cm_pd_v", y1cm_pd), ("y2_cm_pd_v", y2cm_pd),
+            ("pd_shifted_min_v", pd_low), ("cpu_s", cpu_seconds(folder / "run.log"))]
 
 
 def main():

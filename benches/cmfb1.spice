@@ -80,7 +80,8 @@ rinn   ninn    inn    500
 * by about 100 mV, four times the kick that a 0.1 V input common-mode error
 * gives through Cs1 in one cycle. It rises 5 ns into phi1 and falls 5 ns into
 * phi2. The two 100 fF capacitors are the bench's injection, not wire load.
-vkick  nkick   0 pwl(0 0 {tup} 0 {tup+1n} 1 {tdown} 1 {tdown+1n} 0)
+.param kick = 1
+vkick  nkick   0 pwl(0 0 {tup} 0 {tup+1n} {kick} {tdown} {kick} {tdown+1n} 0)
 ckickp nkick   y1p    100f
 ckickn nkick   y1n    100f
 
@@ -96,6 +97,10 @@ xi2    y1p   y1n   vrefp vrefn vcm   y2p   y2n   phi1  phi1b phi1d phi1db
 ccmpp  y2p   0     50f
 ccmpn  y2n   0     50f
 
+* The 10 Gohm shunts define the charge-held nodes, so the operating point
+* converges without the transient fallback. They droop cmc by about 30 uV
+* a cycle, which the CMFB refresh restores.
+.options rshunt=1e10
 
 .save v(y1p) v(y1n) v(y2p) v(y2n) v(xi1.cmc)
 
@@ -107,28 +112,44 @@ let tdown = 18.5 * tclk + 5e-9
 let tend1 = 18 * tclk + 91.5e-9
 let tend2 = 18.5 * tclk + 91.5e-9
 let tstop = 19 * tclk
+let tlast = tstop - 0.2e-9
+
+* The same run without the kick is the reference of each instant. Each
+* window runs past its phase, so an error still above 1 mV at the phase end
+* reads longer than the phase.
 tran 0.2n $&tstop 0 0.2n
 let cm1 = (v(y1p) + v(y1n)) / 2
 let cm2 = (v(y2p) + v(y2n)) / 2
-
-* convergence over the reset window
 let tr = 16 * tclk - 5e-9
 meas tran cm1_reset_end find cm1 at=$&tr
 meas tran cm2_reset_end find cm2 at=$&tr
+linearize cm1
+set kicked = $curplot
+alterparam kick = 0
+reset
+tran 0.2n $&tstop 0 0.2n
+let cm1 = (v(y1p) + v(y1n)) / 2
+linearize cm1
+set quiet = $curplot
+setplot $kicked
+let err = abs(cm1 - {$quiet}.cm1)
 
 * step in phi1
-meas tran cm_final1 find cm1 at=$&tend1
-let err1 = abs(cm1 - cm_final1)
-meas tran t_back1 when err1=1m cross=last from=$&tup to=$&tend1
+meas tran t_back1 when err=1m cross=last from=$&tup to=$&tdown
+meas tran left1 find err at=$&tend1
+meas tran ref1 find {$quiet}.cm1 at=$&tend1
 * step in phi2
-meas tran cm_final2 find cm1 at=$&tend2
-let err2 = abs(cm1 - cm_final2)
-meas tran t_back2 when err2=1m cross=last from=$&tdown to=$&tend2
+meas tran t_back2 when err=1m cross=last from=$&tdown to=$&tlast
+meas tran left2 find err at=$&tend2
+meas tran ref2 find {$quiet}.cm1 at=$&tend2
 let recover_phi1_ns = (t_back1 - tup) * 1e9
 let recover_phi2_ns = (t_back2 - tdown) * 1e9
 let recover_ns = max(recover_phi1_ns, recover_phi2_ns)
-meas tran cm_peak max cm1 from=$&tup to=$&tend1
-let kick_mv = (cm_peak - cm_final1) * 1e3
-print recover_phi1_ns recover_phi2_ns recover_ns kick_mv
+let left_mv = max(left1, left2) * 1e3
+let ref_phi1_v = ref1
+let ref_phi2_v = ref2
+meas tran kick_peak max err from=$&tup to=$&tend1
+let kick_mv = kick_peak * 1e3
+print recover_phi1_ns recover_phi2_ns recover_ns left_mv ref_phi1_v ref_phi2_v kick_mv
 .endc
 .end

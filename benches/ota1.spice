@@ -105,8 +105,14 @@ xs1bn  botn  xinn  phi1d phi1db avdd 0     tgate
 xs2tn  topn  sump  phi2  phi2b avdd  0     tgate
 xsrpn  botn  vrefn selp  selpb avdd  0     tgate
 xsrnn  botn  vrefp seln  selnb avdd  0     tgate
-xcip   sumn  outp  cap_cmim w=36.5u l=36.5u
-xcin   sump  outn  cap_cmim w=36.5u l=36.5u
+xcip1  sumn  outp  cap_cmim w=18.3u l=18.3u
+xcip2  sumn  outp  cap_cmim w=18.3u l=18.3u
+xcip3  sumn  outp  cap_cmim w=18.3u l=18.3u
+xcip4  sumn  outp  cap_cmim w=18.3u l=18.3u
+xcin1  sump  outn  cap_cmim w=18.3u l=18.3u
+xcin2  sump  outn  cap_cmim w=18.3u l=18.3u
+xcin3  sump  outn  cap_cmim w=18.3u l=18.3u
+xcin4  sump  outn  cap_cmim w=18.3u l=18.3u
 xrstp  sumn  outp  rst   rstb  avdd  0     tgate
 xrstn  sump  outn  rst   rstb  avdd  0     tgate
 cwsp   sump  0     20f
@@ -141,6 +147,11 @@ rtbp   vcm   tbpp  1e9
 rtbn   vcm   tbpn  1e9
 cw2a   outp  0     30f
 cw2b   outn  0     30f
+
+* The 1 Tohm shunts define the nodes that the switches leave floating in
+* each network, so every operating point converges without the transient
+* fallback. Against the 1 Gohm bias feeds they shift cmc by 0.1 %.
+.options rshunt=1e12
 
 .save all
 

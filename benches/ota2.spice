@@ -136,6 +136,11 @@ cwbbn  bbpn  0     10f
 ccmpp  outp  0     50f
 ccmpn  outn  0     50f
 
+* The 1 Tohm shunts define the nodes that the switches leave floating in
+* each network, so every operating point converges without the transient
+* fallback. Against the 1 Gohm bias feeds they shift cmc by 0.1 %.
+.options rshunt=1e12
+
 .save all
 
 .control

@@ -39,7 +39,10 @@ rinn inn_src vinn 500
 * clock and power-down through 50 ohm, 1 ns edges
 vclk clk_src 0 pulse(0 {dvdd} {period / 2} 1n 1n {period / 2 - 1n} {period})
 rclk clk_src clk 50
-vpd pd_src 0 pwl(0 {dvdd} {release} {dvdd} {release + 1n} 0)
+* The operating point holds PD high, so the run starts from the leakage state.
+* Icarus starts its inputs at 0 and hears of PD only when it changes, so a
+* 0.3 ns dip at 5 ns, too short to pass the PD shifter, lets it see PD rise.
+vpd pd_src 0 pwl(0 {dvdd} 5n {dvdd} 5.1n 0 5.4n 0 5.5n {dvdd} {release} {dvdd} {release + 1n} 0)
 rpd pd_src pd 50
 
 * pad loads
@@ -51,6 +54,7 @@ xtop avdd 0 dvdd 0 vinp vinn vrefp vrefn clk pd bs valid ashdelta
 .save v(pd) v(valid) v(clk) v(bs) v(refp_src) v(refn_src) v(avdd_src) v(dvdd_src)
 + i(vavdd) i(vdvdd) i(vrefp) i(vrefn)
 + v(xtop.xmod.y1p) v(xtop.xmod.y1n) v(xtop.phi1) v(xtop.phi2) v(xtop.phi2d) v(xtop.q) v(xtop.enable)
++ v(xtop.xmod.y2p) v(xtop.xmod.y2n) v(xtop.vcm) v(xtop.rst_a) v(xtop.pd_a)
 
 .control
 set num_threads=1
@@ -77,8 +81,13 @@ let phi2 = v(xtop.phi2)
 let phi2d = v(xtop.phi2d)
 let q = v(xtop.q)
 let enable = v(xtop.enable)
+let y2p = v(xtop.xmod.y2p)
+let y2n = v(xtop.xmod.y2n)
+let vcm = v(xtop.vcm)
+let rst = v(xtop.rst_a)
+let pd_a = v(xtop.pd_a)
 set wr_singlescale
 set wr_vecnames
-wrdata wakeup.dat pd valid clk bs y1p y1n refp_src refn_src avdd_src dvdd_src iavdd idvdd irefp irefn phi1 phi2 phi2d q enable
+wrdata wakeup.dat pd valid clk bs y1p y1n refp_src refn_src avdd_src dvdd_src iavdd idvdd irefp irefn phi1 phi2 phi2d q enable y2p y2n vcm rst pd_a
 .endc
 .end

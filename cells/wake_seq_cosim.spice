@@ -14,9 +14,10 @@ ain [%vd(clk dvss) %vd(pd dvss)] [clk_d pd_d] bridge_in
 * ----------------------------------------------------------------------------
 * signoff links the Icarus image named under $ROOT into each run folder, and
 * make builds it as build/wake_seq.vvp. d_cosim defaults to a 1 ns output
-* delay, so it is set to 50 ps, near the kit's gates at 1.2 V.
+* delay. It is set to 100 ps, near the kit's gates at 1.2 V and no less than
+* the 100 ps tick of the RTL, so that no output lands before the present.
 aseq [clk_d pd_d] [clk_run_d enable_d reset_int_d valid_d] null sequencer
-.model sequencer d_cosim simulation="ivlng" delay=50p sim_args=["$ROOT/build/wake_seq.vvp"]
+.model sequencer d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/wake_seq.vvp"]
 
 * ----------------------------------------------------------------------------
 * outputs, edges and drive of an x1 cell

@@ -1,7 +1,11 @@
 // ----------------------------------------------------------------------------
 // wake_seq.sv  wake-up sequencer for the modulator
 // ----------------------------------------------------------------------------
-`timescale 1ns/1ps
+// The d_cosim shim reports a time reversal, which voids the run, when ngspice
+// steps back by more than one tick of the precision after Icarus has moved on.
+// A 100 ps precision tolerates the short step rejections near edges, and
+// puts the outputs on a 100 ps grid.
+`timescale 1ns/100ps
 
 // VALID rises on the falling CLK edge of cycle 2 + N_RST + N_RUN (34 with the
 // default counts), where cycle 1 starts at the first rising edge of clk_run
@@ -18,25 +22,14 @@ module wake_seq #(parameter int N_RST = 16, parameter int N_RUN = 16) (
     // clock gate, the only load of the CLK pin
     assign clk_run = clk & ~pd;
 
-    // Icarus sees no edge on a PD that is already high when the simulation
-    // starts, while the cells reset on its level, so the simulation replays
-    // PD 1 ps after the start.
-`ifdef SYNTHESIS
-    wire pd_reset = pd;
-`else
-    logic pd_reset = 1'b0;
-    initial #0.001 pd_reset = pd;
-    always @(pd) pd_reset = pd;
-`endif
-
     // reset synchroniser
-    always_ff @(posedge clk_run or posedge pd_reset)
-        if (pd_reset) sync <= 2'b00;
-        else          sync <= {sync[0], 1'b1};
+    always_ff @(posedge clk_run or posedge pd)
+        if (pd) sync <= 2'b00;
+        else    sync <= {sync[0], 1'b1};
 
     // sequence on the falling edge
-    always_ff @(negedge clk_run or posedge pd_reset)
-        if (pd_reset) begin
+    always_ff @(negedge clk_run or posedge pd)
+        if (pd) begin
             enable    <= 1'b0;
             reset_int <= 1'b1;
             valid     <= 1'b0;

@@ -138,3 +138,18 @@ def test_decision_margin_is_negative_inside_the_phase():
     phase = square(time, 200e-9, 95e-9, start=100e-9)
     decision = np.where(time > 340e-9, 1.0, 0.0)
     assert measure.decision_margin(time, phase, decision, 0.5, 0, 1e-6) < 0
+
+
+def test_drift_takes_the_same_phase_one_cycle_before_valid():
+    period = 1e-6
+    time = np.linspace(0, 30e-6, 30001)
+    value = np.where(time < 5e-6, 0.0, time * 1e3)
+    # release at 5 us, VALID 16 periods later: reference at 20 us
+    assert measure.drift(time, value, 5e-6, 21e-6, period) == pytest.approx(5e-3 - 20e-3)
+    assert measure.drift(time, -value, 5e-6, 21e-6, period) == pytest.approx(20e-3 - 5e-3)
+
+
+def test_drift_needs_valid_after_release():
+    time = np.linspace(0, 30e-6, 301)
+    with pytest.raises(WaveError):
+        measure.drift(time, time, 21e-6, 5e-6, 1e-6)

@@ -5,10 +5,14 @@ import numpy as np
 import pytest
 
 from ashdelta import wakeup_post
+from ashdelta.waves import WaveError
 from synthetic import PERIOD, modulator_waves, square
 
 X = 0.3
 RELEASE = 1e-6
+Y1_CM_STEP = 4e-3
+Y2_CM_STEP = -7e-3
+VCM_STEP = 0.5e-3
 
 
 def record(folder, cycles=120, valid_cycle=40, decision_delay=0.0):
@@ -16,13 +20,17 @@ def record(folder, cycles=120, valid_cycle=40, decision_delay=0.0):
     late_bs = np.interp(time - decision_delay, time, bs)
     dvdd, avdd = 1.2, 3.3
     valid_at = RELEASE + (valid_cycle + 0.5) * PERIOD
+    reset_at = valid_at - 16 * PERIOD
+    settling = np.exp(-np.clip(time - reset_at, 0, None) / (10 * PERIOD))
+    y1cm = 1.5 + Y1_CM_STEP * settling
+    y2cm = 1.5 + Y2_CM_STEP * settling
     columns = {
         "pd": np.where(time < RELEASE - 0.5 * PERIOD, dvdd, 0.0),
         "valid": np.where(time > valid_at, dvdd, 0.0),
         "clk": clk * dvdd,
         "bs": bs * dvdd,
-        "y1p": 1.5 + y1 / 2,
-        "y1n": 1.5 - y1 / 2,
+        "y1p": y1cm + y1 / 2,
+        "y1n": y1cm - y1 / 2,
         "refp_src": np.full_like(time, 2.3),
         "refn_src": np.full_like(time, 0.7),
         "avdd_src": np.full_like(time, avdd),
@@ -36,6 +44,11 @@ def record(folder, cycles=120, valid_cycle=40, decision_delay=0.0):
         "phi2d": square(time, PERIOD, 0.45 * PERIOD, start=RELEASE + PERIOD / 2) * avdd,
         "q": late_bs * avdd,
         "enable": np.where(time > RELEASE + 0.5 * PERIOD, dvdd, 0.0),
+        "y2p": y2cm + 0.1,
+        "y2n": y2cm - 0.1,
+        "vcm": 1.5 + VCM_STEP * settling,
+        "rst": np.where(time < reset_at, avdd, 0.0),
+        "pd_a": np.where(time < RELEASE - 0.5 * PERIOD, avdd - 0.2, 0.0),
     }
     names = list(columns)
     table = np.column_stack([time] + [columns[name] for name in names])
@@ -55,6 +68,30 @@ def test_figures_of_a_known_record(tmp_path):
     assert figures["min_phase_ns"] == pytest.approx(0.44 * PERIOD * 1e9, abs=0.5)
     assert figures["q_after_phi2d_ns"] == pytest.approx(0.05 * PERIOD * 1e9 + 10 - 0.5, abs=0.5)
     assert figures["cpu_s"] == 123.5
+
+
+def test_state_at_reset_release(tmp_path):
+    dvdd, avdd = record(tmp_path)
+    figures = dict(wakeup_post.figures(tmp_path, dvdd, avdd))
+    # the reference lies 15 periods after the release, one before VALID
+    left = 1 - np.exp(-1.5)
+    assert figures["y1_cm_error_mv"] == pytest.approx(4 * left, abs=0.01)
+    assert figures["y2_cm_error_mv"] == pytest.approx(7 * left, abs=0.01)
+    assert figures["vcm_error_mv"] == pytest.approx(0.5 * left, abs=0.005)
+    assert figures["y1_cm_pd_v"] == pytest.approx(1.504, abs=1e-6)
+    assert figures["y2_cm_pd_v"] == pytest.approx(1.493, abs=1e-6)
+    assert figures["pd_shifted_min_v"] == pytest.approx(avdd - 0.2)
+
+
+def test_reset_never_released_fails(tmp_path):
+    dvdd, avdd = record(tmp_path)
+    path = tmp_path / "wakeup.dat"
+    header, *rows = path.read_text().splitlines()
+    column = header.split().index("rst")
+    fixed = [" ".join(value if i != column else "3.3" for i, value in enumerate(row.split())) for row in rows]
+    path.write_text("\n".join([header, *fixed]) + "\n")
+    with pytest.raises(WaveError, match="reset is never released"):
+        wakeup_post.figures(tmp_path, dvdd, avdd)
 
 
 def test_decision_inside_phi2d_reads_negative(tmp_path):
