@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* ota2.spice  ota2 gain, range and loop margins in int2
+* ota2.spice  ota2 gain and loop margins in int2
 * ----------------------------------------------------------------------------
 
 * ------------------------------------------------------------- supplies -----
@@ -170,30 +170,6 @@ let gm_us = gm[0] * 1e6
 print gain_db gm_us
 alter vid ac = 0
 
-* output range: incremental gain from a DC transfer sweep at fixed cmc
-dc vid -20m 20m 20u
-let vod = v(olp) - v(oln)
-let again = deriv(vod) / 2
-let swing = vod / 2
-let n = length(swing)
-let j = floor(n / 2)
-while j < n
-  if again[j] < 100
-    break
-  end
-  let j = j + 1
-end
-let top = swing[j - 1]
-let j = floor(n / 2)
-while j > 0
-  if again[j] < 100
-    break
-  end
-  let j = j - 1
-end
-let bottom = swing[j + 1]
-let range_v = min(top, -bottom)
-print range_v top bottom
 op
 let idd_ua = i(vdut) * 1e6
 print idd_ua
