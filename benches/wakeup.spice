@@ -40,9 +40,7 @@ rinn inn_src vinn 500
 vclk clk_src 0 pulse(0 {dvdd} {period / 2} 1n 1n {period / 2 - 1n} {period})
 rclk clk_src clk 50
 * The operating point holds PD high, so the run starts from the leakage state.
-* Icarus starts its inputs at 0 and hears of PD only when it changes, so a
-* 0.3 ns dip at 5 ns, too short to pass the PD shifter, lets it see PD rise.
-vpd pd_src 0 pwl(0 {dvdd} 5n {dvdd} 5.1n 0 5.4n 0 5.5n {dvdd} {release} {dvdd} {release + 1n} 0)
+vpd pd_src 0 pwl(0 {dvdd} {release} {dvdd} {release + 1n} 0)
 rpd pd_src pd 50
 
 * pad loads

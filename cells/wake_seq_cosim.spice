@@ -10,13 +10,25 @@ ain [%vd(clk dvss) %vd(pd dvss)] [clk_d pd_d] bridge_in
 .model bridge_in adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=20p fall_delay=20p
 
 * ----------------------------------------------------------------------------
+* power-down seen by Icarus
+* ----------------------------------------------------------------------------
+* Icarus starts its inputs at 0 and hears of an input only when it changes, so
+* a PD that is high from the operating point never reaches it. A 0.2 ns low
+* pulse on the digital copy of PD at 1 ns, inside the co-simulation only, lets
+* it see PD rise. The PD pin and its shifter never see the pulse.
+vstart start dvss pwl(0 0 1n 0 1.01n {dvdd} 1.2n {dvdd} 1.21n 0)
+astart [%vd(start dvss)] [start_d] bridge_in
+amask  [pd_d ~start_d] pd_seq start_mask
+.model start_mask d_and rise_delay=1p fall_delay=1p
+
+* ----------------------------------------------------------------------------
 * sequencer
 * ----------------------------------------------------------------------------
 * signoff links the Icarus image named under $ROOT into each run folder, and
 * make builds it as build/wake_seq.vvp. d_cosim defaults to a 1 ns output
 * delay. It is set to 100 ps, near the kit's gates at 1.2 V and no less than
 * the 100 ps tick of the RTL, so that no output lands before the present.
-aseq [clk_d pd_d] [clk_run_d enable_d reset_int_d valid_d] null sequencer
+aseq [clk_d pd_seq] [clk_run_d enable_d reset_int_d valid_d] null sequencer
 .model sequencer d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/wake_seq.vvp"]
 
 * ----------------------------------------------------------------------------
