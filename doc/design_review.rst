@@ -107,3 +107,102 @@ it once built; every open item also stands in ``signoff/pending``.
      - ``sndr_db`` is the lowest averaged result of 1, 5 and 13 kHz, and the
        loss budget starts from the 69.2 dB floor
      - open: the sndr bench, with this rule in its pending entry
+
+2 Review of the first circuit
+=============================
+
+The whole first-cut circuit was reviewed as it converted at tt, slow and fast
+on the schematic, by reading its netlists and the waveforms of one CI run, and
+the revised plan was read once more against the locks and the next work. The
+table below gives each finding with its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - int1's output common mode sits at 3.29 V in power-down at fast (0.06 V
+       at slow), and is still 70 mV from its converting value at reset
+       release (103 mV at ff, 3.0 V, 105 C)
+     - serious
+     - each CMFB carries a 200 fF reset-boost capacitor per side that
+       refreshes with Cs and shares only while rst is high, so the CMFB
+       charge is restored by charge within the reset window
+     - project rows ``int1_state_at_release``, ``int2_state_at_release``
+       (``wakeup.y1_cm_error_mv``, ``wakeup.y2_cm_error_mv``, 10 mV) and
+       ``vcm_at_release`` (``wakeup.vcm_error_mv``, 1 mV) at every corner
+   * - V2
+     - settling and CMFB recovery were read against the end of the measured
+       phase, so an incomplete transfer or a half-restored common mode still
+       reads as settled
+     - serious
+     - settle reads 0.1 % against the same network with phi2 held ten times
+       longer; cmfb1 and cmfb2 read 1 mV against the same run without the
+       kick, each window running past its phase
+     - ``settle.ref_v`` and ``settle.left_pct``; ``cmfb1.left_mv`` and
+       ``cmfb2.left_mv`` with their references, at every corner
+   * - V3
+     - the block benches' operating points converged only through ngspice's
+       transient fallback
+     - minor
+     - 10 Gohm node shunts in the switched-capacitor benches, 1 Tohm where
+       1 Gohm bias feeds set a level, and ota2's cmc sweep run downward
+     - the CI run's notes
+   * - V4
+     - a wakeup run takes 1,508 to 2,302 s of CPU a corner against 480 s
+       planned
+     - minor
+     - budget of 40 minutes a corner and 60 minutes for the whole CI
+     - ``wakeup.cpu_s`` at every corner and the CI time in the README
+   * - V5
+     - the RTL replayed PD 1 ps after the start in simulation only
+     - minor
+     - no simulation-only code in the RTL; inside the co-simulation a 0.2 ns
+       low pulse on the digital copy of PD lets Icarus see PD rise while the
+       PD pin stays high from the operating point
+     - the wakeup run (VALID at the counted cycle) and the logic bench's
+       reset test (open)
+   * - V6
+     - a wakeup run at fs, 3.6 V, -40 C was voided by a time reversal in the
+       Icarus shim when ngspice stepped back after Icarus had advanced
+     - serious
+     - the RTL's precision is 100 ps, so a step-back shorter than one tick is
+       tolerated, and d_cosim's output delay is 100 ps
+     - the wakeup run at every crossing of ``make crossings`` (fs, 3.6 V,
+       -40 C among them)
+   * - W1
+     - clamping biased OTA outputs to VCM sends their common-mode imbalance
+       into the 26 kohm divider
+     - serious
+     - no clamp; the V1 fix defines the state by charge
+     - ``wakeup.vcm_error_mv``
+   * - W2
+     - a PD edge at the start of the wakeup deck would make its operating
+       point the active macro
+     - serious
+     - PD stays high at the operating point; the start pulse reaches only
+       Icarus
+     - ``wakeup.y1_cm_pd_v`` and ``wakeup.y2_cm_pd_v`` printed just before
+       release, ``wakeup.pd_shifted_min_v`` before release
+   * - W3
+     - a kind-analog row fails on any listed cell without a layout
+     - serious
+     - ota1, cmfb and tgate are drawn as their own cells and listed with
+       layouts; int2's ota2 in the settle load is defined by the deck
+     - ``signoff/int1.toml``
+   * - W4
+     - the planted ota1 fault goes blind once ota1 is extracted
+     - serious
+     - the circuit fault is moved to the bias start-up (schematic), caught
+       by the ``bias_current`` row of the startup bench
+     - ``[[fault]]`` in ``signoff/ashdelta.toml``
+   * - W5
+     - the SNDR budget does not close at 13 kHz with 8-record averages
+     - serious
+     - the budget starts from 69.2 dB and the sndr bench averages 32 records
+     - open: the sndr bench

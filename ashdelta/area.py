@@ -1,0 +1,131 @@
+# ----------------------------------------------------------------------------
+# area.py  macro area from drawn cells and schematic estimates
+# ----------------------------------------------------------------------------
+import re
+import sys
+from pathlib import Path
+
+MOS = {"sg13_hv_nmos", "sg13_hv_pmos"}
+CAPACITOR = "cap_cmim"
+RESISTOR = "rppd"
+
+# per-device allowances, um
+MOS_DIFFUSION = 0.8
+MOS_EDGE = 1.0
+CAP_SPACING = 3.0
+RES_SPACING = 1.0
+
+SCALE = {"p": 1e-6, "n": 1e-3, "u": 1.0, "m": 1e3}
+
+
+class AreaError(ValueError):
+    pass
+
+
+def micrometres(text):
+    """A SPICE length such as 18.3u, in um."""
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)([pnum]?)", text.lower())
+    if not match:
+        raise AreaError(f"not a length: {text}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1e6)
+
+
+def read_subcircuits(paths):
+    """Instance lines of every subcircuit, as (model, parameters) pairs."""
+    subcircuits, current = {}, None
+    for path in paths:
+        try:
+            lines = Path(path).read_text().splitlines()
+        except OSError as error:
+            raise AreaError(f"{path}: {error}") from error
+        joined = []
+        for line in lines:
+            line = line.split("$")[0].rstrip()
+            if line.startswith("+") and joined:
+                joined[-1] += " " + line[1:]
+            elif line and not line.startswith("*"):
+                joined.append(line)
+        for line in joined:
+            words = line.split()
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                current = words[1].lower()
+                subcircuits[current] = []
+            elif keyword == ".ends":
+                current = None
+            elif current and keyword.startswith("x"):
+                nodes = [word for word in words[1:] if "=" not in word]
+                parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+                subcircuits[current].append((nodes[-1].lower(), parameters))
+    return subcircuits
+
+
+def footprint(model, parameters):
+    """Drawn area of one device in um2, before routing."""
+    width = micrometres(parameters["w"])
+    length = micrometres(parameters["l"])
+    if model in MOS:
+        fingers = int(parameters.get("ng", "1"))
+        return fingers * (width / fingers + 2 * MOS_EDGE) * (length + 2 * MOS_DIFFUSION)
+    if model == CAPACITOR:
+        return (width + CAP_SPACING) * (length + CAP_SPACING)
+    if model == RESISTOR:
+        return (width + RES_SPACING) * (length + RES_SPACING)
+    raise AreaError(f"no footprint for {model}")
+
+
+def device_area(name, subcircuits):
+    """Sum of device footprints in a subcircuit and everything it holds."""
+    if name not in subcircuits:
+        raise AreaError(f"no subcircuit {name}")
+    total = 0.0
+    for model, parameters in subcircuits[name]:
+        if model in subcircuits:
+            total += device_area(model, subcircuits)
+        else:
+            total += footprint(model, parameters)
+    return total
+
+
+def estimate(name, subcircuits, drawn, routing):
+    """Area of a subcircuit in um2: drawn cells as drawn, the rest as device area times routing."""
+    if name in drawn:
+        return drawn[name]
+    total = 0.0
+    for model, parameters in subcircuits[name]:
+        if model in subcircuits:
+            total += estimate(model, subcircuits, drawn, routing)
+        else:
+            total += footprint(model, parameters) * routing
+    return total
+
+
+def main():
+    """Prints the macro's estimated area from the drawn cells' areas in a signoff report."""
+    import json
+
+    if len(sys.argv) != 3:
+        print("usage: python3 -m ashdelta.area REPORT_JSON SEQUENCER_CELL_AREA_UM2", file=sys.stderr)
+        return 2
+    try:
+        figures = json.loads(Path(sys.argv[1]).read_text())["figures"]
+        drawn = {cell: float(figures[f"{cell}.area_um2"]) for cell in ("int1", "ota1", "cmfb", "tgate")}
+        subcircuits = read_subcircuits(sorted(Path("cells").glob("*.spice")))
+        # The sequencer is kit cells placed at 60 % utilisation.
+        drawn["wake_seq"] = float(sys.argv[2]) / 0.6
+        routing = drawn["ota1"] / device_area("ota1", subcircuits)
+        total = estimate("ashdelta", subcircuits, drawn, routing)
+    except (OSError, KeyError, ValueError) as error:
+        print(f"error: area: {error}", file=sys.stderr)
+        return 1
+    print(f"routing_factor = {routing:.3g}")
+    for cell in ("int1", "ota1", "cmfb", "tgate"):
+        print(f"{cell}_drawn_um2 = {drawn[cell]:.0f}")
+    for cell in ("int2", "comparator", "bias", "clkgen", "lsup", "wake_seq"):
+        print(f"{cell}_estimated_um2 = {estimate(cell, subcircuits, drawn, routing):.0f}")
+    print(f"macro_estimated_um2 = {total:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

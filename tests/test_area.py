@@ -1,0 +1,53 @@
+# ----------------------------------------------------------------------------
+# test_area.py  device footprints and the hierarchy walk
+# ----------------------------------------------------------------------------
+import pytest
+
+from ashdelta import area
+
+NETLIST = """* two levels
+.subckt leaf a b avss
+xn a b avss avss sg13_hv_nmos w=4u l=1u ng=2
+xc a b cap_cmim w=10u
++ l=5u
+.ends leaf
+.subckt top a b avss
+x1 a b avss leaf
+x2 a b avss leaf
+xr a b avss rppd w=1u l=9u b=0 $ 9 squares
+c1 a avss 10f
+.ends top
+"""
+
+
+def write(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST)
+    return area.read_subcircuits([path])
+
+
+def test_footprints_of_known_devices():
+    assert area.footprint("sg13_hv_nmos", {"w": "4u", "l": "1u", "ng": "2"}) == pytest.approx(2 * 4 * 2.6)
+    assert area.footprint("cap_cmim", {"w": "10u", "l": "5u"}) == pytest.approx(13 * 8)
+    assert area.footprint("rppd", {"w": "1u", "l": "9u"}) == pytest.approx(2 * 10)
+    assert area.micrometres("0.45u") == pytest.approx(0.45)
+    assert area.micrometres("2e-6") == pytest.approx(2.0)
+
+
+def test_hierarchy_counts_each_instance(tmp_path):
+    subcircuits = write(tmp_path)
+    leaf = 2 * 4 * 2.6 + 13 * 8
+    assert area.device_area("leaf", subcircuits) == pytest.approx(leaf)
+    assert area.device_area("top", subcircuits) == pytest.approx(2 * leaf + 20)
+    assert area.estimate("top", subcircuits, {"leaf": 500.0}, 3.0) == pytest.approx(1000 + 60)
+
+
+def test_unknown_model_and_bad_length_fail(tmp_path):
+    with pytest.raises(area.AreaError):
+        area.footprint("nokit_nmos", {"w": "1u", "l": "1u"})
+    with pytest.raises(area.AreaError):
+        area.micrometres("wide")
+    with pytest.raises(area.AreaError):
+        area.device_area("missing", write(tmp_path))
+    with pytest.raises(area.AreaError):
+        area.read_subcircuits([tmp_path / "absent.spice"])
