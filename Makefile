@@ -11,6 +11,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 all: wakeup
 
 include mk/logic.mk
+include mk/layout.mk
 
 logic: wake_seq
 
@@ -30,7 +31,7 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
 	@status=0; for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status

@@ -1,0 +1,621 @@
+# ----------------------------------------------------------------------------
+# int1.tcl  first integrator layout, batch Magic
+# ----------------------------------------------------------------------------
+# Signal nets run on Metal3 tracks. Pins reach them on Metal2 from below or
+# on Metal4 from the capacitors above, so no two wires of one layer cross.
+
+set root   [file dirname [file dirname [file normalize [info script]]]]
+set gdsdir [expr {[info exists env(GDS_DIR)] ? $env(GDS_DIR) : "$root/build/gds"}]
+set otatcl [expr {[info exists env(OTA1_TCL)] ? $env(OTA1_TCL) : "$root/layout/ota1.tcl"}]
+
+drc off
+units microns
+snap internal
+
+# ----------------------------------------------------------------------------
+# drawing primitives
+# ----------------------------------------------------------------------------
+set pitch  0.6
+set wire   0.2
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] \
+               [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
+    paint $layer
+}
+
+proc vwire {layer x y0 y1 {width 0.2}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
+}
+
+proc hwire {layer y x0 x1 {width 0.2}} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
+}
+
+# A cut with its two metals. Metal2 and Metal4 pads run north-south and the
+# odd metals east-west, so a pad is never wider than the wire it ends, which
+# keeps notches out of the tracks.
+array set below {via1 metal1 via2 metal2 via3 metal3 via4 metal4}
+array set above {via1 metal2 via2 metal3 via3 metal4 via4 metal5}
+array set upright {metal1 0 metal2 1 metal3 0 metal4 1 metal5 0}
+
+proc via {cut x y} {
+    global below above upright
+    foreach layer [list $below($cut) $above($cut)] {
+        set dx [expr {$upright($layer) ? 0.1 : 0.15}]
+        set dy [expr {$upright($layer) ? 0.15 : 0.1}]
+        rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    }
+    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc pin {name index layer x y} {
+    box values [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
+    label $name c $layer
+    port make $index
+}
+
+# ----------------------------------------------------------------------------
+# placement and geometry of subcells
+# ----------------------------------------------------------------------------
+# Each placed instance records its offset, so child coordinates can be moved
+# into the parent. Generated devices are read for their terminal labels and
+# for FIXED_BBOX, the centre line of their guard ring.
+
+proc edit {cell} {
+    global editing
+    set editing $cell
+    load $cell
+}
+
+proc bounds {cell} {
+    global editing
+    load $cell
+    select top cell
+    set values [box values]
+    load $editing
+    return $values
+}
+
+proc place {instance cell x y} {
+    global offset
+    set inner [bounds $cell]
+    box values $x $y $x $y
+    getcell $cell
+    identify $instance
+    set offset($instance) [list [expr {$x - [lindex $inner 0]}] [expr {$y - [lindex $inner 1]}]]
+}
+
+proc labelat {cell name} {
+    global editing
+    load $cell
+    box values 0 0 0 0
+    findlabel $name
+    set values [box values]
+    load $editing
+    return [lrange $values 0 1]
+}
+
+proc moved {instance point} {
+    global offset
+    lassign $offset($instance) dx dy
+    return [list [expr {[lindex $point 0] + $dx}] [expr {[lindex $point 1] + $dy}]]
+}
+
+# A MOS from the kit's generator with its guard ring. The gate leaves from
+# its lower contact row, the diffusion columns go up on Metal2. Returns the
+# terminals in the parent: column x, centre y, lower gate contact, ring.
+proc mos {instance type x y width length fingers} {
+    global offset
+    box values $x $y $x $y
+    magic::gencell sg13g2::$type $instance w $width l $length nf $fingers \
+        guard 1 viagate 0 conn_gates [expr {$fingers > 1}]
+    set cell [instance list celldef $instance]
+    set placed [box values]
+    set inner [bounds $cell]
+    set offset($instance) [list [expr {[lindex $placed 0] - [lindex $inner 0]}] \
+                                [expr {[lindex $placed 1] - [lindex $inner 1]}]]
+
+    global editing
+    load $cell
+    set ring [property FIXED_BBOX]
+    load $editing
+
+    if {$fingers == 1} {
+        set first [labelat $cell D]
+        set step  [expr {[lindex [labelat $cell S] 0] - [lindex $first 0]}]
+        set gate  [labelat $cell G]
+    } else {
+        set first [labelat $cell D0]
+        set step  [expr {[lindex [labelat $cell S1] 0] - [lindex $first 0]}]
+        set gate  [labelat $cell G]
+    }
+    set columns {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set column [moved $instance [list [expr {[lindex $first 0] + $k * $step}] [lindex $first 1]]]
+        lappend columns [lindex $column 0]
+    }
+    set centre [lindex [moved $instance $first] 1]
+    set gate [moved $instance $gate]
+    if {$fingers == 1} {
+        # the unused upper gate contact alone is under Metal1's minimum area
+        lassign $gate gx gy
+        set gy [expr {max($gy, 2 * $centre - $gy)}]
+        rect metal1 [expr {$gx - 0.215}] [expr {$gy - 0.11}] [expr {$gx + 0.215}] [expr {$gy + 0.11}]
+    }
+    if {[lindex $gate 1] > $centre} {
+        lset gate 1 [expr {2 * $centre - [lindex $gate 1]}]
+    }
+    set ringlo [moved $instance [lrange $ring 0 1]]
+    set ringhi [moved $instance [lrange $ring 2 3]]
+    return [dict create columns $columns \
+                centre $centre \
+                gate $gate ringlo $ringlo ringhi $ringhi]
+}
+
+# Guard ring tapped at its lower right corner, clear of the gate wiring.
+proc ringtap {device ybottom} {
+    lassign [dict get $device ringhi] x
+    lassign [dict get $device ringlo] - y
+    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    via via1 $x $y
+    vwire metal2 $x $ybottom $y
+    return $x
+}
+
+# The gate contact row is too thin for a via, so it is widened by 0.03 um
+# each way, which leaves exactly the Metal1 space to the ring and columns
+# and brings a single contact over Metal1's minimum area.
+# The Metal2 pad is no wider than the cut, to keep clear of the columns.
+proc gatedown {device ybottom} {
+    lassign [dict get $device gate] x y
+    rect metal1 [expr {$x - 0.215}] [expr {$y - 0.11}] [expr {$x + 0.215}] [expr {$y + 0.11}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect metal2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+    vwire metal2 $x $ybottom $y
+    return $x
+}
+
+# ----------------------------------------------------------------------------
+# tracks
+# ----------------------------------------------------------------------------
+# A channel is a set of Metal3 tracks, one a net. Drops land on a track with
+# a via and are remembered, so that each track is drawn just as long as its
+# drops need.
+
+proc channel {name y0 nets} {
+    global tracks pitch
+    set tracks($name) {}
+    set y $y0
+    foreach net $nets {
+        dict set tracks($name) $net [list $y {}]
+        set y [expr {$y + $pitch}]
+    }
+    return $y
+}
+
+proc tracky {name net} {
+    global tracks
+    return [lindex [dict get $tracks($name) $net] 0]
+}
+
+proc land {name net x} {
+    global tracks
+    lassign [dict get $tracks($name) $net] y xs
+    dict set tracks($name) $net [list $y [concat $xs $x]]
+    return $y
+}
+
+# Metal2 from y up or down to the track
+proc drop {name net x y} {
+    set ty [land $name $net $x]
+    vwire metal2 $x $y $ty
+    via via2 $x $ty
+}
+
+# Metal4 from a capacitor down to the track
+proc drop4 {name net x y} {
+    set ty [land $name $net $x]
+    vwire metal4 $x $y $ty
+    via via3 $x $ty
+}
+
+proc drawtracks {name} {
+    global tracks
+    dict for {net entry} $tracks($name) {
+        lassign $entry y xs
+        if {[llength $xs] == 0} continue
+        set xs [lsort -real $xs]
+        set x0 [expr {[lindex $xs 0] - 0.15}]
+        set x1 [expr {max([lindex $xs end] + 0.15, $x0 + 1.0)}]
+        hwire metal3 $y $x0 $x1
+    }
+}
+
+proc trackends {name net} {
+    global tracks
+    set xs [lsort -real [lindex [dict get $tracks($name) $net] 1]]
+    return [list [lindex $xs 0] [lindex $xs end]]
+}
+
+# ----------------------------------------------------------------------------
+# tgate
+# ----------------------------------------------------------------------------
+edit tgate
+set n [mos xn sg13_hv_nmos 0 0 3 0.45 2]
+set nright [lindex [dict get $n ringhi] 0]
+set p [mos xp sg13_hv_pmos [expr {$nright + 2.6}] 0 4 0.4 4]
+
+set top    [expr {max([lindex [dict get $n ringhi] 1], [lindex [dict get $p ringhi] 1]) + 0.6}]
+set bottom [expr {min([lindex [dict get $n ringlo] 1], [lindex [dict get $p ringlo] 1]) - 0.6}]
+set ya [expr {$top + 0.3}]
+set yb [expr {$ya + $pitch}]
+set tgate_top [expr {$yb + 0.6}]
+
+foreach device [list $n $p] {
+    set k 0
+    foreach x [dict get $device columns] {
+        set y [expr {$k % 2 ? $yb : $ya}]
+        vwire metal2 $x [dict get $device centre] $y
+        via via2 $x $y
+        lappend sides([expr {$k % 2 ? "b" : "a"}]) $x
+        incr k
+    }
+}
+foreach net {a b} y [list $ya $yb] {
+    set xs [lsort -real $sides($net)]
+    hwire metal3 $y [expr {[lindex $xs 0] - 0.15}] [expr {[lindex $xs end] + 0.15}]
+}
+set tgate_pins(a) [lindex [lsort -real $sides(a)] 0]
+set tgate_pins(b) [lindex [lsort -real $sides(b)] end]
+vwire metal2 $tgate_pins(a) $ya $tgate_top
+vwire metal2 $tgate_pins(b) $yb $tgate_top
+
+set tgate_pins(en)   [gatedown $n $bottom]
+set tgate_pins(avss) [ringtap  $n $bottom]
+set tgate_pins(enb)  [gatedown $p $bottom]
+set tgate_pins(avdd) [ringtap  $p $bottom]
+
+set index 1
+foreach net {a b} { pin $net $index metal2 $tgate_pins($net) [expr {$tgate_top - 0.1}]; incr index }
+foreach net {en enb avdd avss} { pin $net $index metal2 $tgate_pins($net) [expr {$bottom + 0.1}]; incr index }
+set tgate_bottom $bottom
+
+# ----------------------------------------------------------------------------
+# capacitors
+# ----------------------------------------------------------------------------
+# The bottom plate (Metal5) leaves through a tab and a via to Metal4. The top
+# plate leaves on a TopMetal1 tab to a TopVia1 on its own Metal5 island, well
+# clear of the MIM edge. Both tabs point down; the procedure returns the x
+# and y of the two Metal4 landings and the plate outline.
+proc mim {instance side x y {bottomx -1.5} {topx 1.5} {dummy 0}} {
+    box values $x $y $x $y
+    magic::gencell sg13g2::cap_cmim $instance w $side l $side
+    lassign [box values] x0 y0 x1 y1
+    set cx [expr {($x0 + $x1) / 2.0}]
+    set cy [expr {($y0 + $y1) / 2.0}]
+    set plate [expr {$side / 2.0 + 0.6}]
+    set inner [expr {$side / 2.0 - 0.2}]
+    set edge  [expr {$cy - $plate}]
+
+    set xb [expr {$cx + $bottomx}]
+    set yb [expr {$edge - 1.0}]
+    rect metal5 [expr {$xb - 0.3}] [expr {$yb - 0.15}] [expr {$xb + 0.3}] $edge
+
+    set xt [expr {$cx + $topx}]
+    set yt [expr {$edge - 1.6}]
+    rect metal6 [expr {$xt - 0.82}] [expr {$yt - 0.73}] [expr {$xt + 0.82}] [expr {$cy - $inner}]
+    rect via5 [expr {$xt - 0.31}] [expr {$yt - 0.31}] [expr {$xt + 0.31}] [expr {$yt + 0.31}]
+
+    if {$dummy} {
+        rect metal5 [expr {$xb - 0.3}] [expr {$yt - 0.31}] [expr {$xt + 0.31}] $edge
+    } else {
+        via via4 $xb $yb
+        via via4 $xt $yt
+    }
+    return [dict create bottom [list $xb $yb] top [list $xt $yt] \
+                centre [list $cx $cy] box [list $x0 $y0 $x1 $y1]]
+}
+
+# ----------------------------------------------------------------------------
+# cmfb
+# ----------------------------------------------------------------------------
+edit cmfb
+
+set cmfb_devices {
+    xnap  n topp  phia  vcm    xnan  n topn  phia  vcm
+    xnbp  n botp  phia  vbc    xnbn  n botn  phia  vbc
+    xnop  n topp  phib  outp   xnon  n topn  phib  outn
+    xncp  n botp  phib  cmc    xncn  n botn  phib  cmc
+    xnrap n toprp phia  vcm    xnran n toprn phia  vcm
+    xnrbp n botrp phia  vbc    xnrbn n botrn phia  vbc
+    xnrop n toprp phib  midp   xnron n toprn phib  midn
+    xnrsp n midp  rst   outp   xnrsn n midn  rst   outn
+    xnrcp n botrp phib  midc   xnrcn n botrn phib  midc
+    xnrsc n midc  rst   cmc
+    xpap  p topp  phiab vcm    xpan  p topn  phiab vcm
+    xpop  p topp  phibb outp   xpon  p topn  phibb outn
+    xprap p toprp phiab vcm    xpran p toprn phiab vcm
+    xprop p toprp phibb midp   xpron p toprn phibb midn
+    xprsp p midp  rstb  outp   xprsn p midn  rstb  outn
+}
+
+set north_nets {outp outn cmc vcm vbc topp topn botp botn toprp toprn botrp botrn midp midn midc}
+set south_nets {phia phiab phib phibb rst rstb avdd avss}
+
+# devices in one row, rings on y = 0
+set x 0
+set previous n
+set placed {}
+foreach {name kind drain gate source} $cmfb_devices {
+    if {$kind ne $previous} { set x [expr {$x + 1.6}] }
+    if {$kind eq "n"} {
+        set device [mos $name sg13_hv_nmos $x 0 1 0.45 1]
+    } else {
+        set device [mos $name sg13_hv_pmos $x 0 2 0.45 1]
+    }
+    lappend placed $device $kind $drain $gate $source
+    set x [expr {[lindex [dict get $device ringhi] 0] + 1.0}]
+    set previous $kind
+}
+set row_end $x
+
+set ceiling 0
+foreach {device kind drain gate source} $placed {
+    set ceiling [expr {max($ceiling, [lindex [dict get $device ringhi] 1])}]
+}
+set north_base [expr {$ceiling + 1.0}]
+set north_top  [channel north $north_base $north_nets]
+set south_base [expr {-1.0 - [llength $south_nets] * $pitch}]
+channel south $south_base $south_nets
+set cmfb_bottom [expr {$south_base - 1.0}]
+
+foreach {device kind drain gate source} $placed {
+    lassign [dict get $device columns] xd xs
+    set yc [dict get $device centre]
+    drop north $drain  $xd $yc
+    drop north $source $xs $yc
+    drop south $gate [gatedown $device [tracky south $gate]] [tracky south $gate]
+    set tap [expr {$kind eq "n" ? "avss" : "avdd"}]
+    drop south $tap [ringtap $device [tracky south $tap]] [tracky south $tap]
+}
+
+# capacitors over the north tracks
+set x 0
+set ycap [expr {$north_top + 3.5}]
+foreach {name side top bottom} {
+    xccp 8.2 outp  cmc   xccn 8.2 outn  cmc
+    xcsp 5.8 topp  botp  xcsn 5.8 topn  botn
+    xcrp 11.5 toprp botrp xcrn 11.5 toprn botrn
+} {
+    set cap [mim $name $side $x $ycap]
+    lassign [dict get $cap bottom] xb yb
+    lassign [dict get $cap top] xt yt
+    drop4 north $bottom $xb $yb
+    drop4 north $top    $xt $yt
+    set x [expr {[lindex [dict get $cap box] 2] + 2.0}]
+    set cmfb_top [expr {max([lindex [dict get $cap box] 3] + 1.0, $north_top + 1.0)}]
+}
+
+# pins: outer nets rise east of the row, clocks and supplies fall west of it
+set index 1
+set x [expr {$row_end + 1.0}]
+foreach net {outp outn cmc vcm vbc} {
+    drop north $net $x $cmfb_top
+    pin $net $index metal2 $x [expr {$cmfb_top - 0.1}]
+    set cmfb_pins($net) $x
+    set x [expr {$x + 0.8}]
+    incr index
+}
+set x -1.0
+foreach net {phia phiab phib phibb rst rstb avdd avss} {
+    drop south $net $x $cmfb_bottom
+    pin $net $index metal2 $x [expr {$cmfb_bottom + 0.1}]
+    set cmfb_pins($net) $x
+    set x [expr {$x - 0.8}]
+    incr index
+}
+drawtracks north
+drawtracks south
+
+# ----------------------------------------------------------------------------
+# int1
+# ----------------------------------------------------------------------------
+source $otatcl
+edit int1
+
+set south_nets {phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db selp selpb seln selnb rst rstb avdd avss}
+set signal_nets {inp inn vrefp vrefn vcm topp botp topn botn sump sumn outp outn cmc vbc ib pd pdb avdd avss}
+
+# switches: instance, a, b, en, enb
+set switches {
+    xs1bp botp inp   phi1d phi1db   xsrpp botp vrefp selp  selpb
+    xsrnp botp vrefn seln  selnb    xs1tp topp vcm   phi1  phi1b
+    xs2tp topp sumn  phi2  phi2b    xrstp sumn outp  rst   rstb
+    xrstn sump outn  rst   rstb     xs2tn topn sump  phi2  phi2b
+    xs1tn topn vcm   phi1  phi1b    xsrnn botn vrefp seln  selnb
+    xsrpn botn vrefn selp  selpb    xs1bn botn inn   phi1d phi1db
+}
+
+# ---------------------------------------------------------------- row -------
+set x 0
+set risers {}
+set fallers {}
+foreach {name a b en enb} $switches {
+    place $name tgate $x 0
+    foreach {net port} [list $a a $b b] {
+        lappend risers $net [lindex [moved $name [list $tgate_pins($port) 0]] 0] [lindex [moved $name [list 0 $tgate_top]] 1]
+    }
+    foreach {net port} [list $en en $enb enb avdd avdd avss avss] {
+        lappend fallers $net [lindex [moved $name [list $tgate_pins($port) 0]] 0] [lindex [moved $name [list 0 $tgate_bottom]] 1]
+    }
+    set x [expr {[lindex [bounds tgate] 2] - [lindex [bounds tgate] 0] + $x + 1.0}]
+}
+
+set x [expr {$x + 2.0}]
+place xcmfb cmfb $x 0
+foreach net {outp outn cmc vcm vbc} {
+    lappend risers $net [lindex [moved xcmfb [list $cmfb_pins($net) 0]] 0] [lindex [moved xcmfb [list 0 $cmfb_top]] 1]
+}
+foreach {port net} {phia phi1 phiab phi1b phib phi2 phibb phi2b rst rst rstb rstb avdd avdd avss avss} {
+    lappend fallers $net [lindex [moved xcmfb [list $cmfb_pins($port) 0]] 0] [lindex [moved xcmfb [list 0 $cmfb_bottom]] 1]
+}
+set x [expr {[lindex [moved xcmfb [lrange [bounds cmfb] 2 3]] 0] + 6.0}]
+
+set ota [bounds ota1]
+place xota ota1 $x 0
+proc otapin {name} {
+    global editing
+    load ota1
+    box values 0 0 0 0
+    findlabel $name
+    lassign [box values] x0 y0 x1 y1
+    load $editing
+    return [moved xota [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]]
+}
+lassign [moved xota [lrange $ota 0 1]] ota_x0 ota_y0
+lassign [moved xota [lrange $ota 2 3]] ota_x1 ota_y1
+foreach {port net} {cmc cmc vbc vbc ib ib pd pd pdb pdb} {
+    lassign [otapin $port] px py
+    lappend risers $net $px $py
+}
+
+# side pins turn up just outside the OTA; the lower pin takes the outer lane
+foreach {side ports} {west {inp sump inn sumn} east {outp outp outn outn}} {
+    set pins {}
+    foreach {port net} $ports { lappend pins [list $net {*}[otapin $port]] }
+    set pins [lsort -real -index 2 $pins]
+    set step [expr {$side eq "west" ? -1.0 : 1.0}]
+    set lane [expr {($side eq "west" ? $ota_x0 : $ota_x1) + 2 * $step}]
+    foreach pin $pins {
+        lassign $pin net px py
+        hwire metal2 $py $px [expr {$lane + $step * 0.1}]
+        lappend risers $net $lane [expr {$py - 0.1}]
+        set lane [expr {$lane - $step}]
+    }
+}
+
+lassign [otapin avdd] px py
+rect metal1 [expr {$ota_x1 - 1.5}] [expr {$py - 0.15}] [expr {$ota_x1 - 1.1}] [expr {$py + 0.15}]
+via via1 [expr {$ota_x1 - 1.3}] $py
+lappend risers avdd [expr {$ota_x1 - 1.3}] $py
+lassign [otapin avss] px py
+via via1 [expr {$ota_x1 - 1.3}] $py
+lappend fallers avss [expr {$ota_x1 - 1.3}] $py
+
+# ------------------------------------------------------------- tracks -------
+set ceiling $ota_y1
+foreach {net px py} $risers { set ceiling [expr {max($ceiling, $py)}] }
+set signal_base [expr {$ceiling + 1.0}]
+set signal_top  [channel signal $signal_base $signal_nets]
+channel south [expr {-1.0 - [llength $south_nets] * $pitch}] $south_nets
+
+foreach {net px py} $risers  { drop signal $net $px $py }
+foreach {net px py} $fallers { drop south  $net $px $py }
+
+# both channels carry the supplies, joined west of the row
+set x -2.0
+foreach net {avdd avss} {
+    set ys [tracky south $net]
+    drop signal $net $x $ys
+    land south $net $x
+    via via2 $x $ys
+    set x [expr {$x - 0.8}]
+}
+
+# ------------------------------------------------------- capacitor array ----
+# Cs1 and Cint1 in two rows of five with a ring of dummies round them, so
+# each Cint1 set has its centroid on the array centre. Row b lands its plates
+# 1.5 um either side of the unit centre and row c 4.5 um, because row c's
+# Metal4 passes under row b.
+set unit     18.3
+set span     [expr {$unit + 1.2}]
+set xpitch   [expr {$span + 2.0}]
+set ypitch   [expr {$span + 3.5}]
+set array_x0 0
+set array_y0 [expr {$signal_top + 4.0}]
+set units {
+    3 {d d d d d d d}
+    2 {d cin cip csn cip cin d}
+    1 {d cip cin csp cin cip d}
+    0 {d d d d d d d}
+}
+array set plates {
+    cip {sumn outp} cin {sump outn} csp {topp botp} csn {topn botn}
+}
+foreach {row kinds} $units {
+    set column 0
+    foreach kind $kinds {
+        set x [expr {$array_x0 + $column * $xpitch}]
+        set y [expr {$array_y0 + $row * $ypitch}]
+        set name "xc${row}${column}"
+        if {$kind eq "d"} {
+            set cap [mim $name $unit $x $y -1.5 1.5 1]
+            set dummy($row,$column) $cap
+        } else {
+            set offset_x [expr {$row == 1 ? 1.5 : 4.5}]
+            set cap [mim $name $unit $x $y -$offset_x $offset_x]
+            lassign $plates($kind) top bottom
+            drop4 signal $bottom {*}[dict get $cap bottom]
+            drop4 signal $top    {*}[dict get $cap top]
+        }
+        incr column
+    }
+}
+
+# dummies joined round the ring on Metal5 and tied to avss from row 0
+foreach key [array names dummy] {
+    lassign [split $key ,] row column
+    lassign [dict get $dummy($key) centre] cx cy
+    set half [expr {$span / 2.0}]
+    if {[info exists dummy($row,[expr {$column + 1}])]} {
+        rect metal5 [expr {$cx + $half}] [expr {$cy - 0.5}] [expr {$cx + $half + 2.0}] [expr {$cy + 0.5}]
+    }
+    if {[info exists dummy([expr {$row + 1}],$column)]} {
+        rect metal5 [expr {$cx - 0.5}] [expr {$cy + $half}] [expr {$cx + 0.5}] [expr {$cy + $half + 3.5}]
+    }
+}
+lassign [dict get $dummy(0,0) top] xt yt
+lassign [dict get $dummy(0,0) centre] cx
+via via4 $cx $yt
+drop4 signal avss $cx $yt
+
+# phi2d and phi2db are ports of int1 that no device of it uses
+foreach net {phi2d phi2db} {
+    land south $net -6.0
+    land south $net -3.0
+}
+
+drawtracks signal
+drawtracks south
+
+# -------------------------------------------------------------- ports -------
+set index 1
+foreach net {inp inn vrefp vrefn vcm outp outn} {
+    pin $net $index metal3 [lindex [trackends signal $net] 0] [tracky signal $net]
+    incr index
+}
+foreach net {phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db selp selpb seln selnb rst rstb} {
+    pin $net $index metal3 [lindex [trackends south $net] 0] [tracky south $net]
+    incr index
+}
+foreach net {ib pd pdb} {
+    pin $net $index metal3 [lindex [trackends signal $net] 0] [tracky signal $net]
+    incr index
+}
+foreach net {avdd avss} {
+    pin $net $index metal3 [lindex [trackends south $net] 0] [tracky south $net]
+    incr index
+}
+
+# ----------------------------------------------------------------------------
+# output
+# ----------------------------------------------------------------------------
+file mkdir $gdsdir
+foreach cell {tgate cmfb ota1 int1} {
+    load $cell
+    gds write $gdsdir/$cell.gds
+}
+quit -noprompt
