@@ -5,8 +5,7 @@
 # on Metal4 from the capacitors above, so no two wires of one layer cross.
 
 set root   [file dirname [file dirname [file normalize [info script]]]]
-set gdsdir [expr {[info exists env(GDS_DIR)] ? $env(GDS_DIR) : "$root/build/gds"}]
-set otatcl [expr {[info exists env(OTA1_TCL)] ? $env(OTA1_TCL) : "$root/layout/ota1.tcl"}]
+set gdsdir $root/build/gds
 
 drc off
 units microns
@@ -65,7 +64,8 @@ proc pin {name index layer x y} {
 # for FIXED_BBOX, the centre line of their guard ring.
 
 proc edit {cell} {
-    global editing
+    global editing claims
+    array unset claims
     set editing $cell
     load $cell
 }
@@ -79,13 +79,23 @@ proc bounds {cell} {
     return $values
 }
 
-proc place {instance cell x y} {
+# An instance placed with its lower left corner at x y, optionally upside
+# down. The offset holds dx, dy and the sign of y.
+proc place {instance cell x y {flip 0}} {
     global offset
-    set inner [bounds $cell]
+    lassign [bounds $cell] x0 y0 x1 y1
     box values $x $y $x $y
     getcell $cell
     identify $instance
-    set offset($instance) [list [expr {$x - [lindex $inner 0]}] [expr {$y - [lindex $inner 1]}]]
+    if {$flip} {
+        select cell $instance
+        upsidedown
+        select cell $instance
+        lassign [box values] - - - top
+        set offset($instance) [list [expr {$x - $x0}] [expr {$top + $y0}] -1]
+    } else {
+        set offset($instance) [list [expr {$x - $x0}] [expr {$y - $y0}] 1]
+    }
 }
 
 proc labelat {cell name} {
@@ -100,8 +110,9 @@ proc labelat {cell name} {
 
 proc moved {instance point} {
     global offset
-    lassign $offset($instance) dx dy
-    return [list [expr {[lindex $point 0] + $dx}] [expr {[lindex $point 1] + $dy}]]
+    lassign $offset($instance) dx dy sign
+    if {$sign eq ""} { set sign 1 }
+    return [list [expr {[lindex $point 0] + $dx}] [expr {$sign * [lindex $point 1] + $dy}]]
 }
 
 # A MOS from the kit's generator with its guard ring. The gate leaves from
@@ -211,6 +222,7 @@ proc land {name net x} {
 # Metal2 from y up or down to the track
 proc drop {name net x y} {
     set ty [land $name $net $x]
+    claim metal2 $net $x $y $ty
     vwire metal2 $x $y $ty
     via via2 $x $ty
 }
@@ -218,8 +230,25 @@ proc drop {name net x y} {
 # Metal4 from a capacitor down to the track
 proc drop4 {name net x y} {
     set ty [land $name $net $x]
+    claim metal4 $net $x $y $ty
     vwire metal4 $x $y $ty
     via via3 $x $ty
+}
+
+# Drops of different nets must not meet; a clash stops the script, so that
+# no GDS is written.
+proc claim {layer net x y0 y1} {
+    global claims
+    set lo [expr {min($y0, $y1) - 0.4}]
+    set hi [expr {max($y0, $y1) + 0.4}]
+    if {[info exists claims($layer)]} {
+        foreach {other ox olo ohi} $claims($layer) {
+            if {$other ne $net && abs($x - $ox) < 0.45 && $lo < $ohi && $olo < $hi} {
+                error "$layer drops of $net and $other meet at x = $x"
+            }
+        }
+    }
+    lappend claims($layer) $net $x $lo $hi
 }
 
 proc drawtracks {name} {
@@ -423,7 +452,10 @@ drawtracks south
 # ----------------------------------------------------------------------------
 # int1
 # ----------------------------------------------------------------------------
-source $otatcl
+# The switches and the CMFB stand in a row between the clock tracks below
+# and the signal tracks above. Over the signal tracks sit the capacitor
+# array and ota1, the latter upside down so that its ports face the tracks.
+source $root/layout/ota1.tcl
 edit int1
 
 set south_nets {phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db selp selpb seln selnb rst rstb avdd avss}
@@ -443,73 +475,35 @@ set switches {
 set x 0
 set risers {}
 set fallers {}
+lassign [bounds tgate] tx0 - tx1
 foreach {name a b en enb} $switches {
     place $name tgate $x 0
+    set ytop    [lindex [moved $name [list 0 $tgate_top]] 1]
+    set ybottom [lindex [moved $name [list 0 $tgate_bottom]] 1]
     foreach {net port} [list $a a $b b] {
-        lappend risers $net [lindex [moved $name [list $tgate_pins($port) 0]] 0] [lindex [moved $name [list 0 $tgate_top]] 1]
+        lappend risers $net [lindex [moved $name [list $tgate_pins($port) 0]] 0] $ytop
     }
     foreach {net port} [list $en en $enb enb avdd avdd avss avss] {
-        lappend fallers $net [lindex [moved $name [list $tgate_pins($port) 0]] 0] [lindex [moved $name [list 0 $tgate_bottom]] 1]
+        lappend fallers $net [lindex [moved $name [list $tgate_pins($port) 0]] 0] $ybottom
     }
-    set x [expr {[lindex [bounds tgate] 2] - [lindex [bounds tgate] 0] + $x + 1.0}]
+    set x [expr {$x + $tx1 - $tx0 + 1.0}]
 }
 
 set x [expr {$x + 2.0}]
 place xcmfb cmfb $x 0
+set ytop    [lindex [moved xcmfb [list 0 $cmfb_top]] 1]
+set ybottom [lindex [moved xcmfb [list 0 $cmfb_bottom]] 1]
 foreach net {outp outn cmc vcm vbc} {
-    lappend risers $net [lindex [moved xcmfb [list $cmfb_pins($net) 0]] 0] [lindex [moved xcmfb [list 0 $cmfb_top]] 1]
+    lappend risers $net [lindex [moved xcmfb [list $cmfb_pins($net) 0]] 0] $ytop
 }
 foreach {port net} {phia phi1 phiab phi1b phib phi2 phibb phi2b rst rst rstb rstb avdd avdd avss avss} {
-    lappend fallers $net [lindex [moved xcmfb [list $cmfb_pins($port) 0]] 0] [lindex [moved xcmfb [list 0 $cmfb_bottom]] 1]
+    lappend fallers $net [lindex [moved xcmfb [list $cmfb_pins($port) 0]] 0] $ybottom
 }
-set x [expr {[lindex [moved xcmfb [lrange [bounds cmfb] 2 3]] 0] + 6.0}]
-
-set ota [bounds ota1]
-place xota ota1 $x 0
-proc otapin {name} {
-    global editing
-    load ota1
-    box values 0 0 0 0
-    findlabel $name
-    lassign [box values] x0 y0 x1 y1
-    load $editing
-    return [moved xota [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]]
-}
-lassign [moved xota [lrange $ota 0 1]] ota_x0 ota_y0
-lassign [moved xota [lrange $ota 2 3]] ota_x1 ota_y1
-foreach {port net} {cmc cmc vbc vbc ib ib pd pd pdb pdb} {
-    lassign [otapin $port] px py
-    lappend risers $net $px $py
-}
-
-# side pins turn up just outside the OTA; the lower pin takes the outer lane
-foreach {side ports} {west {inp sump inn sumn} east {outp outp outn outn}} {
-    set pins {}
-    foreach {port net} $ports { lappend pins [list $net {*}[otapin $port]] }
-    set pins [lsort -real -index 2 $pins]
-    set step [expr {$side eq "west" ? -1.0 : 1.0}]
-    set lane [expr {($side eq "west" ? $ota_x0 : $ota_x1) + 2 * $step}]
-    foreach pin $pins {
-        lassign $pin net px py
-        hwire metal2 $py $px [expr {$lane + $step * 0.1}]
-        lappend risers $net $lane [expr {$py - 0.1}]
-        set lane [expr {$lane - $step}]
-    }
-}
-
-lassign [otapin avdd] px py
-rect metal1 [expr {$ota_x1 - 1.5}] [expr {$py - 0.15}] [expr {$ota_x1 - 1.1}] [expr {$py + 0.15}]
-via via1 [expr {$ota_x1 - 1.3}] $py
-lappend risers avdd [expr {$ota_x1 - 1.3}] $py
-lassign [otapin avss] px py
-via via1 [expr {$ota_x1 - 1.3}] $py
-lappend fallers avss [expr {$ota_x1 - 1.3}] $py
 
 # ------------------------------------------------------------- tracks -------
-set ceiling $ota_y1
+set ceiling 0
 foreach {net px py} $risers { set ceiling [expr {max($ceiling, $py)}] }
-set signal_base [expr {$ceiling + 1.0}]
-set signal_top  [channel signal $signal_base $signal_nets]
+set signal_top [channel signal [expr {$ceiling + 1.0}] $signal_nets]
 channel south [expr {-1.0 - [llength $south_nets] * $pitch}] $south_nets
 
 foreach {net px py} $risers  { drop signal $net $px $py }
@@ -527,14 +521,13 @@ foreach net {avdd avss} {
 
 # ------------------------------------------------------- capacitor array ----
 # Cs1 and Cint1 in two rows of five with a ring of dummies round them, so
-# each Cint1 set has its centroid on the array centre. Row b lands its plates
-# 1.5 um either side of the unit centre and row c 4.5 um, because row c's
-# Metal4 passes under row b.
+# each Cint1 set has its centroid on the array centre. Row 1 lands its plates
+# 1.5 um either side of the unit centre and row 2 4.5 um, because row 2's
+# Metal4 passes under row 1.
 set unit     18.3
 set span     [expr {$unit + 1.2}]
 set xpitch   [expr {$span + 2.0}]
 set ypitch   [expr {$span + 3.5}]
-set array_x0 0
 set array_y0 [expr {$signal_top + 4.0}]
 set units {
     3 {d d d d d d d}
@@ -548,19 +541,20 @@ array set plates {
 foreach {row kinds} $units {
     set column 0
     foreach kind $kinds {
-        set x [expr {$array_x0 + $column * $xpitch}]
+        set x [expr {$column * $xpitch}]
         set y [expr {$array_y0 + $row * $ypitch}]
         set name "xc${row}${column}"
         if {$kind eq "d"} {
             set cap [mim $name $unit $x $y -1.5 1.5 1]
             set dummy($row,$column) $cap
         } else {
-            set offset_x [expr {$row == 1 ? 1.5 : 4.5}]
-            set cap [mim $name $unit $x $y -$offset_x $offset_x]
+            set shift [expr {$row == 1 ? 1.5 : 4.5}]
+            set cap [mim $name $unit $x $y -$shift $shift]
             lassign $plates($kind) top bottom
             drop4 signal $bottom {*}[dict get $cap bottom]
             drop4 signal $top    {*}[dict get $cap top]
         }
+        set array_x1 [lindex [dict get $cap box] 2]
         incr column
     }
 }
@@ -581,6 +575,51 @@ lassign [dict get $dummy(0,0) top] xt yt
 lassign [dict get $dummy(0,0) centre] cx
 via via4 $cx $yt
 drop4 signal avss $cx $yt
+
+# ---------------------------------------------------------------- ota1 ------
+lassign [bounds ota1] ox0 oy0 ox1 oy1
+place xota ota1 [expr {$array_x1 + 6.0}] [expr {$signal_top + 3.0}] 1
+lassign [moved xota [list $ox0 $oy0]] ota_x0
+lassign [moved xota [list $ox1 $oy1]] ota_x1
+
+proc otapin {name} {
+    global editing
+    load ota1
+    box values 0 0 0 0
+    findlabel $name
+    lassign [box values] x0 y0 x1 y1
+    load $editing
+    return [moved xota [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]]
+}
+
+foreach {port net} {cmc cmc vbc vbc ib ib pd pd pdb pdb} {
+    drop signal $net {*}[otapin $port]
+}
+
+# Side ports turn down just outside the OTA. The one nearer the tracks takes
+# the inner lane, so that no stub crosses another port's lane.
+foreach {side ports} {west {inp sump inn sumn} east {outp outp outn outn}} {
+    set pins {}
+    foreach {port net} $ports { lappend pins [list $net {*}[otapin $port]] }
+    set step [expr {$side eq "west" ? -1.0 : 1.0}]
+    set lane [expr {($side eq "west" ? $ota_x0 : $ota_x1) + $step}]
+    foreach pin [lsort -real -index 2 $pins] {
+        lassign $pin net px py
+        hwire metal2 $py $px [expr {$lane + $step * 0.1}]
+        drop signal $net $lane [expr {$py + 0.1}]
+        set lane [expr {$lane + $step}]
+    }
+}
+
+# rails carried east past the side lanes and tapped there
+set tap [expr {$ota_x1 + 3.5}]
+foreach net {avdd avss} {
+    lassign [otapin $net] px py
+    rect metal1 [expr {$ota_x1 - 0.5}] [expr {$py - 0.15}] [expr {$tap + 0.15}] [expr {$py + 0.15}]
+    via via1 $tap $py
+    drop signal $net $tap $py
+    set tap [expr {$tap + 0.8}]
+}
 
 # phi2d and phi2db are ports of int1 that no device of it uses
 foreach net {phi2d phi2db} {
