@@ -14,8 +14,7 @@ snap internal
 # ----------------------------------------------------------------------------
 # drawing primitives
 # ----------------------------------------------------------------------------
-set pitch  0.6
-set wire   0.2
+set pitch 0.6
 
 proc rect {layer x0 y0 x1 y1} {
     box values [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] \
@@ -111,7 +110,6 @@ proc labelat {cell name} {
 proc moved {instance point} {
     global offset
     lassign $offset($instance) dx dy sign
-    if {$sign eq ""} { set sign 1 }
     return [list [expr {[lindex $point 0] + $dx}] [expr {$sign * [lindex $point 1] + $dy}]]
 }
 
@@ -119,7 +117,7 @@ proc moved {instance point} {
 # its lower contact row, the diffusion columns go up on Metal2. Returns the
 # terminals in the parent: column x, centre y, lower gate contact, ring.
 proc mos {instance type x y width length fingers} {
-    global offset
+    global offset editing
     box values $x $y $x $y
     magic::gencell sg13g2::$type $instance w $width l $length nf $fingers \
         guard 1 viagate 0 conn_gates [expr {$fingers > 1}]
@@ -127,9 +125,8 @@ proc mos {instance type x y width length fingers} {
     set placed [box values]
     set inner [bounds $cell]
     set offset($instance) [list [expr {[lindex $placed 0] - [lindex $inner 0]}] \
-                                [expr {[lindex $placed 1] - [lindex $inner 1]}]]
+                                [expr {[lindex $placed 1] - [lindex $inner 1]}] 1]
 
-    global editing
     load $cell
     set ring [property FIXED_BBOX]
     load $editing
@@ -413,6 +410,7 @@ foreach {device kind drain gate source} $placed {
 
 # capacitors over the north tracks
 set x 0
+set cmfb_top [expr {$north_top + 1.0}]
 set ycap [expr {$north_top + 3.5}]
 foreach {name side top bottom} {
     xccp 8.2 outp  cmc   xccn 8.2 outn  cmc
@@ -425,7 +423,7 @@ foreach {name side top bottom} {
     drop4 north $bottom $xb $yb
     drop4 north $top    $xt $yt
     set x [expr {[lindex [dict get $cap box] 2] + 2.0}]
-    set cmfb_top [expr {max([lindex [dict get $cap box] 3] + 1.0, $north_top + 1.0)}]
+    set cmfb_top [expr {max([lindex [dict get $cap box] 3] + 1.0, $cmfb_top)}]
 }
 
 # pins: outer nets rise east of the row, clocks and supplies fall west of it
