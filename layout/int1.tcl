@@ -191,15 +191,19 @@ proc gatedown {device ybottom} {
 # ----------------------------------------------------------------------------
 # A channel is a set of Metal3 tracks, one a net. Drops land on a track with
 # a via and are remembered, so that each track is drawn just as long as its
-# drops need.
+# drops need. A net given as name:width gets a wider track.
 
 proc channel {name y0 nets} {
     global tracks pitch
     set tracks($name) {}
     set y $y0
-    foreach net $nets {
-        dict set tracks($name) $net [list $y {}]
-        set y [expr {$y + $pitch}]
+    foreach entry $nets {
+        lassign [split $entry :] net width
+        if {$width eq ""} { set width 0.2 }
+        set extra [expr {$width - 0.2}]
+        set y [expr {$y + $extra / 2.0}]
+        dict set tracks($name) $net [list $y {} $width]
+        set y [expr {$y + $pitch + $extra / 2.0}]
     }
     return $y
 }
@@ -211,8 +215,8 @@ proc tracky {name net} {
 
 proc land {name net x} {
     global tracks
-    lassign [dict get $tracks($name) $net] y xs
-    dict set tracks($name) $net [list $y [concat $xs $x]]
+    lassign [dict get $tracks($name) $net] y xs width
+    dict set tracks($name) $net [list $y [concat $xs $x] $width]
     return $y
 }
 
@@ -222,6 +226,19 @@ proc drop {name net x y} {
     claim metal2 $net $x $y $ty
     vwire metal2 $x $y $ty
     via via2 $x $ty
+}
+
+# A supply drop 1 um wide with four cuts at the track
+proc widedrop {name net x y} {
+    set ty [land $name $net $x]
+    claim metal2 $net [expr {$x - 0.4}] $y $ty
+    claim metal2 $net [expr {$x + 0.4}] $y $ty
+    vwire metal2 $x $y [expr {$ty < $y ? $ty - 0.5 : $ty + 0.5}] 1.0
+    foreach dx {-0.21 0.21} {
+        foreach dy {-0.21 0.21} {
+            rect via2 [expr {$x + $dx - 0.1}] [expr {$ty + $dy - 0.1}] [expr {$x + $dx + 0.1}] [expr {$ty + $dy + 0.1}]
+        }
+    }
 }
 
 # Metal4 from a capacitor down to the track
@@ -251,12 +268,12 @@ proc claim {layer net x y0 y1} {
 proc drawtracks {name} {
     global tracks
     dict for {net entry} $tracks($name) {
-        lassign $entry y xs
+        lassign $entry y xs width
         if {[llength $xs] == 0} continue
         set xs [lsort -real $xs]
-        set x0 [expr {[lindex $xs 0] - 0.15}]
-        set x1 [expr {max([lindex $xs end] + 0.15, $x0 + 1.0)}]
-        hwire metal3 $y $x0 $x1
+        set x0 [expr {[lindex $xs 0] - 0.15 - $width / 2.0}]
+        set x1 [expr {max([lindex $xs end] + 0.15 + $width / 2.0, $x0 + 1.0)}]
+        hwire metal3 $y $x0 $x1 $width
     }
 }
 
@@ -457,7 +474,7 @@ source $root/layout/ota1.tcl
 edit int1
 
 set south_nets {phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db selp selpb seln selnb rst rstb avdd avss}
-set signal_nets {inp inn vrefp vrefn vcm topp botp topn botn sump sumn outp outn cmc vbc ib pd pdb avdd avss}
+set signal_nets {inp inn vrefp vrefn vcm topp botp topn botn sump sumn outp outn cmc vbc ib pd pdb avdd:1.0 avss:1.0}
 
 # switches: instance, a, b, en, enb
 set switches {
@@ -609,14 +626,22 @@ foreach {side ports} {west {inp sump inn sumn} east {outp outp outn outn}} {
     }
 }
 
-# rails carried east past the side lanes and tapped there
-set tap [expr {$ota_x1 + 3.5}]
+# The OTA's supply current (about 0.4 mA) leaves its rails east of the side
+# lanes through nine cuts and 1 um of Metal2 to wide supply tracks.
+set tap [expr {$ota_x1 + 4.0}]
 foreach net {avdd avss} {
     lassign [otapin $net] px py
-    rect metal1 [expr {$ota_x1 - 0.5}] [expr {$py - 0.15}] [expr {$tap + 0.15}] [expr {$py + 0.15}]
-    via via1 $tap $py
-    drop signal $net $tap $py
-    set tap [expr {$tap + 0.8}]
+    rect metal1 [expr {$ota_x1 - 0.5}] [expr {$py - 0.8}] [expr {$tap + 0.6}] [expr {$py + 0.8}]
+    rect metal2 [expr {$tap - 0.6}] [expr {$py - 0.6}] [expr {$tap + 0.6}] [expr {$py + 0.6}]
+    foreach dx {-0.41 0 0.41} {
+        foreach dy {-0.41 0 0.41} {
+            set cx [expr {$tap + $dx}]
+            set cy [expr {$py + $dy}]
+            rect via1 [expr {$cx - 0.1}] [expr {$cy - 0.1}] [expr {$cx + 0.1}] [expr {$cy + 0.1}]
+        }
+    }
+    widedrop signal $net $tap $py
+    set tap [expr {$tap + 1.6}]
 }
 
 # phi2d and phi2db are ports of int1 that no device of it uses
@@ -643,7 +668,7 @@ foreach net {ib pd pdb} {
     incr index
 }
 foreach net {avdd avss} {
-    pin $net $index metal3 [lindex [trackends south $net] 0] [tracky south $net]
+    pin $net $index metal3 [lindex [trackends signal $net] 0] [tracky signal $net]
     incr index
 }
 
