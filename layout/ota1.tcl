@@ -169,10 +169,10 @@ proc ota1::draw {} {
     set track(vbc)  11.1
     set track(cmc)  11.8
     set track(pd)   12.5
-    set track(outp) 25.9
-    set track(outn) 26.6
+    set track(outp) 25.7
+    set track(outn) 26.4
     set track(vcp)  27.3
-    set track(inn)  28.0
+    set track(inn)  28.3
     set track(ib)   42.1
     set track(pdb)  42.8
 
@@ -378,7 +378,7 @@ proc ota1::draw {} {
     wire metal3 $column(cmc) $track(cmc) [finger xncp 4] $track(cmc)
     wire metal3 $column(pd)  $track(pd)  [finger xpdcm 0] $track(pd)
     wire metal3 [expr {$axis - 14.5}] $track(outn) [expr {$width - 0.35}] $track(outn)
-    wire metal3 [diffusion xnkp 4] $track(outp) [expr {$width - 0.35}] $track(outp)
+    wire metal3 [expr {$axis - 14.5}] $track(outp) [expr {$width - 0.35}] $track(outp)
     wire metal3 [diffusion xpcp 0] $track(vcp) [expr {$axis + 16.7}] $track(vcp)
     wire metal3 0.35 $track(inn) [finger xpin 6] $track(inn)
     wire metal3 $column(ib)  $track(ib)  [diffusion xpdib 0] $track(ib)
