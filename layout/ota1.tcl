@@ -32,7 +32,9 @@ proc ota1::via {level x y} {
 }
 
 # ---------------------------------------------------------------- devices ---
-# Device centred at (x, y); w is the width of one finger.
+# Device centred at (x, y), w being the width of one finger. The generator
+# puts the lower-left corner of the cell's boundary at the box, not its centre,
+# so the box is moved back by half the boundary.
 proc ota1::place {name type x y w l nf args} {
     variable devices
     set pitch [expr {$l + 0.38}]
@@ -57,15 +59,15 @@ proc ota1::finger {name k} {
 }
 
 # ---------------------------------------------------------------- wiring ----
-# M3 strap at y over the listed diffusions, carried on to the extra x values
+# Metal3 strap at y over the listed diffusions, carried on to the extra x values
 proc ota1::strap {name diffusions y args} {
-    set xs $args
+    set positions $args
     foreach i $diffusions {
         set x [diffusion $name $i]
         via 2 $x $y
-        lappend xs $x
+        lappend positions $x
     }
-    wire metal3 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y
+    wire metal3 [tcl::mathfunc::min {*}$positions] $y [tcl::mathfunc::max {*}$positions] $y
 }
 
 # Metal2 from the end of a diffusion's strip out to y, with a via there
@@ -151,8 +153,8 @@ proc ota1::pin {name layer x1 y1 x2 y2} {
 # ----------------------------------------------------------------------------
 # Placement
 # ----------------------------------------------------------------------------
-# Everything below runs in a procedure so that its names stay local to it,
-# because int1.tcl sources this file and keeps globals of the same names.
+# The drawing runs in a procedure so that its names stay local, because
+# int1.tcl sources this file and has globals of the same names.
 proc ota1::draw {} {
     variable width
     variable height
@@ -222,10 +224,7 @@ proc ota1::draw {} {
     # Wiring
     # ------------------------------------------------------------------------
 
-    # ------------------------------------------------------------ rails -----
-    rect metal1 0 0 $width 1.6
-    rect metal1 0 [expr {$height - 1.6}] $width $height
-
+    # ------------------------------------------------------- gate contacts --
     foreach name {xpb xpbn xpcn xpcp xpdib xpdcp xpin xpdbc xpdcn xpdcm xnvcn xnbc xnb xnbcp} {
         pads $name
     }
@@ -325,19 +324,19 @@ proc ota1::draw {} {
     tie xnkp [expr {$axis + 6.0}] [ring xnfp n]
 
     # ------------------------------------------------------- NMOS bias ------
-    drop  xpdbc 0 $track(vbc) 2
-    gate  xpdbc 0 s $track(pd)
-    drop  xpdcn 0 $vcn_line 2
-    gate  xpdcn 0 s $track(pd)
-    drop  xpdcm 0 $track(cmc) 2
-    gate  xpdcm 0 s $track(pd)
-    drop  xnvcn 0 $vcn_line 2
-    gate  xnvcn 0 n $vcn_line
-    drop  xnbc 0 $track(vbc) 2
-    gate  xnbc 0 n $vcn_line
-    gate  xnb 0 s $track(vbc)
-    drop  xnbcp 0 $track(vcp) 2
-    gate  xnbcp 0 s $track(vbc)
+    drop xpdbc 0 $track(vbc) 2
+    gate xpdbc 0 s $track(pd)
+    drop xpdcn 0 $vcn_line 2
+    gate xpdcn 0 s $track(pd)
+    drop xpdcm 0 $track(cmc) 2
+    gate xpdcm 0 s $track(pd)
+    drop xnvcn 0 $vcn_line 2
+    gate xnvcn 0 n $vcn_line
+    drop xnbc 0 $track(vbc) 2
+    gate xnbc 0 n $vcn_line
+    gate xnb 0 s $track(vbc)
+    drop xnbcp 0 $track(vcp) 2
+    gate xnbcp 0 s $track(vbc)
     set source [diffusion xnbc 1]
     via 2 $source $row(3)
     strap xnb {0} $row(3) $source
@@ -413,9 +412,9 @@ proc ota1::draw {} {
         via 2 $x $port_level
     }
 
-    # ----------------------------------------------------------------------------
+    # ------------------------------------------------------------------------
     # Ports
-    # ----------------------------------------------------------------------------
+    # ------------------------------------------------------------------------
     via 2 0.35 $inp_line
     via 2 0.35 $track(inn)
     via 2 [expr {$width - 0.35}] $track(outp)
