@@ -1,8 +1,8 @@
 # ----------------------------------------------------------------------------
 # int1.tcl  first integrator layout, batch Magic
 # ----------------------------------------------------------------------------
-# Signal nets run on Metal3 tracks. Pins reach them on Metal2 from below or
-# on Metal4 from the capacitors above, so no two wires of one layer cross.
+# Nets run east-west on Metal3 tracks. Pins reach them north-south on Metal2,
+# or on Metal4 from the capacitors, so no two wires of one layer cross.
 
 set root   [file dirname [file dirname [file normalize [info script]]]]
 set gdsdir $root/build/gds
@@ -331,8 +331,9 @@ set tgate_bottom $bottom
 # ----------------------------------------------------------------------------
 # The bottom plate (Metal5) leaves through a tab and a via to Metal4. The top
 # plate leaves on a TopMetal1 tab to a TopVia1 on its own Metal5 island, well
-# clear of the MIM edge. Both tabs point down; the procedure returns the x
-# and y of the two Metal4 landings and the plate outline.
+# clear of the MIM edge. Both tabs point down; the procedure returns the two
+# Metal4 landings, the centre and the outline. A dummy gets its plates
+# shorted on Metal5 in place of the landings.
 proc mim {instance side x y {bottomx -1.5} {topx 1.5} {dummy 0}} {
     box values $x $y $x $y
     magic::gencell sg13g2::cap_cmim $instance w $side l $side
