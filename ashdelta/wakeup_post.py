@@ -14,6 +14,7 @@ COLUMNS = ["pd", "valid", "clk", "bs", "y1p", "y1n", "refp_src", "refn_src", "av
            "iavdd", "idvdd", "irefp", "irefn", "phi1", "phi2", "phi2d", "q", "enable",
            "y2p", "y2n", "vcm", "rst", "pd_a"]
 PERIOD = 1 / 5.12e6
+SETTLED_BEFORE = 5e-9
 
 
 def cpu_seconds(log):
@@ -55,9 +56,12 @@ def figures(folder, dvdd, avdd):
         raise WaveError("the integrator reset is never released")
     y1cm = (waves["y1p"] + waves["y1n"]) / 2
     y2cm = (waves["y2p"] + waves["y2n"]) / 2
-    y1_error = measure.drift(time, y1cm, release_at[0], valid_at, PERIOD)
-    y2_error = measure.drift(time, y2cm, release_at[0], valid_at, PERIOD)
-    vcm_error = measure.drift(time, waves["vcm"], release_at[0], valid_at, PERIOD)
+    # The release comes with the falling CLK edge, so the state is read at the
+    # end of the phi1 before it, clear of the switching.
+    settled = release_at[0] - SETTLED_BEFORE
+    y1_error = measure.drift(time, y1cm, settled, valid_at, PERIOD)
+    y2_error = measure.drift(time, y2cm, settled, valid_at, PERIOD)
+    vcm_error = measure.drift(time, waves["vcm"], settled, valid_at, PERIOD)
     y1cm_pd, y2cm_pd = sample(time, y1cm, pd_at - 1e-9)[0], sample(time, y2cm, pd_at - 1e-9)[0]
     pd_low = waves["pd_a"][time < pd_at].min()
 

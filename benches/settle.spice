@@ -4,6 +4,10 @@
 .include cells/int1.spice
 .include cells/int2.spice
 
+* ota2 is a listed cell in the macro's configuration, which then replaces this
+* copy, and stays schematic in the drawn int1's configuration.
+.include cells/ota2.spice
+
 .param tclk = 195.3125n
 .param tstep = {4 * tclk}
 

@@ -28,27 +28,29 @@ xncn   botn  phib  cmc   avss sg13_hv_nmos w=1u l=0.45u ng=1
 
 * ------------------------------------------------ reset boost, Cr 200 fF ----
 * The cmc node carries about 350 fF of sink gates besides Cc, so Cs alone
-* removes only a sixth of a charge error each cycle, and a leakage state
-* left over from power-down is still tens of mV out at reset release. Cr
-* refreshes with Cs but shares only while rst is high, through a second
-* switch in series, so the error falls by about half each reset cycle.
+* removes only a sixth of a charge error each cycle, and a leakage state left
+* over from power-down is still tens of mV out at reset release. Cr shares with
+* Cc on every phib but is refreshed only while rst is high, through a second
+* switch in series, so the error falls by about half each reset cycle and Cr
+* then holds the settled charge. No switch that rst drives touches cmc or the
+* outputs, so the release itself injects nothing into the loop.
 xcrp   toprp botrp cap_cmim w=11.5u l=11.5u
 xcrn   toprn botrn cap_cmim w=11.5u l=11.5u
-xnrap  toprp phia  vcm   avss sg13_hv_nmos w=1u l=0.45u ng=1
-xprap  toprp phiab vcm   avdd sg13_hv_pmos w=2u l=0.45u ng=1
-xnran  toprn phia  vcm   avss sg13_hv_nmos w=1u l=0.45u ng=1
-xpran  toprn phiab vcm   avdd sg13_hv_pmos w=2u l=0.45u ng=1
-xnrbp  botrp phia  vbc   avss sg13_hv_nmos w=1u l=0.45u ng=1
-xnrbn  botrn phia  vbc   avss sg13_hv_nmos w=1u l=0.45u ng=1
-xnrop  toprp phib  midp  avss sg13_hv_nmos w=1u l=0.45u ng=1
-xprop  toprp phibb midp  avdd sg13_hv_pmos w=2u l=0.45u ng=1
-xnron  toprn phib  midn  avss sg13_hv_nmos w=1u l=0.45u ng=1
-xpron  toprn phibb midn  avdd sg13_hv_pmos w=2u l=0.45u ng=1
-xnrsp  midp  rst   outp  avss sg13_hv_nmos w=1u l=0.45u ng=1
-xprsp  midp  rstb  outp  avdd sg13_hv_pmos w=2u l=0.45u ng=1
-xnrsn  midn  rst   outn  avss sg13_hv_nmos w=1u l=0.45u ng=1
-xprsn  midn  rstb  outn  avdd sg13_hv_pmos w=2u l=0.45u ng=1
-xnrcp  botrp phib  midc  avss sg13_hv_nmos w=1u l=0.45u ng=1
-xnrcn  botrn phib  midc  avss sg13_hv_nmos w=1u l=0.45u ng=1
-xnrsc  midc  rst   cmc   avss sg13_hv_nmos w=1u l=0.45u ng=1
+xnrap  toprp phia  midp  avss sg13_hv_nmos w=1u l=0.45u ng=1
+xprap  toprp phiab midp  avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xnran  toprn phia  midn  avss sg13_hv_nmos w=1u l=0.45u ng=1
+xpran  toprn phiab midn  avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xnrtp  midp  rst   vcm   avss sg13_hv_nmos w=1u l=0.45u ng=1
+xprtp  midp  rstb  vcm   avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xnrtn  midn  rst   vcm   avss sg13_hv_nmos w=1u l=0.45u ng=1
+xprtn  midn  rstb  vcm   avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xnrbp  botrp phia  midb  avss sg13_hv_nmos w=1u l=0.45u ng=1
+xnrbn  botrn phia  midb  avss sg13_hv_nmos w=1u l=0.45u ng=1
+xnrbs  midb  rst   vbc   avss sg13_hv_nmos w=1u l=0.45u ng=1
+xnrop  toprp phib  outp  avss sg13_hv_nmos w=1u l=0.45u ng=1
+xprop  toprp phibb outp  avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xnron  toprn phib  outn  avss sg13_hv_nmos w=1u l=0.45u ng=1
+xpron  toprn phibb outn  avdd sg13_hv_pmos w=2u l=0.45u ng=1
+xnrcp  botrp phib  cmc   avss sg13_hv_nmos w=1u l=0.45u ng=1
+xnrcn  botrn phib  cmc   avss sg13_hv_nmos w=1u l=0.45u ng=1
 .ends cmfb

@@ -6,9 +6,9 @@
 ashdelta design notes
 =====================
 
-Each failure met while the first cut was designed is kept here with its cause
-and its fix. The figures name the bench and corner that showed them, all on
-the schematic.
+Each failure met while the macro was designed is kept here with its cause and
+its fix. The figures name the bench and corner that showed them, on the
+schematic unless the extracted layout is named.
 
 1 Analog core
 =============
@@ -169,3 +169,103 @@ the schematic.
        delays lost their resistors; ``xtrtol=7`` with a 0.2 ns largest step
        ran through but no faster. The default stays, and a wakeup run takes
        35 to 39 minutes of CPU a corner against the 8 minutes planned
+
+5 Review repairs
+================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - int1's output common mode 70 mV from its converting value at reset
+       release (wakeup, fast)
+     - the cmc node carries about 350 fF of sink gates besides Cc, so the
+       50 fF refresh capacitor removes only a sixth of a charge error each
+       cycle, and power-down leakage leaves volts of error
+     - a 200 fF reset-boost capacitor per side in each CMFB, refreshed with
+       Cs and shared only while rst is high
+   * - cmfb1 recovery read 57 ns against the end of the kicked phase (tt)
+     - the common mode itself drifts through the phase, so the end of the
+       phase is no reference
+     - the same run without the kick is the reference of each instant, for
+       28.6 ns at tt
+   * - settling read 912 ns with the held phi2 as reference (settle, tt)
+     - the reference was sampled after the held phase had ended
+     - the reference is taken 10 ns before the held phase ends, for 20.2 ns
+       at tt
+   * - block operating points reached only by the transient fallback
+       (cmfb1, cmfb2, settle, ota1, ota2)
+     - with the switches of one phase open, top plates, CMFB plates and the
+       reset-boost mid nodes have no DC path at reltol 1e-4
+     - 10 Gohm node shunts (1 Tohm in the OTA benches, whose 1 Gohm bias
+       feeds the shunt would divide by 10 %)
+   * - ota2 bench's cmc sweep fell back to a transient at its first point
+     - at cmc = 0.5 V the output sits at the rail
+     - the sweep runs from 1.1 V down
+   * - a PD dip of 0.3 ns at 5 ns stopped the wakeup run at fast with
+       "timestep too small" on avdd at 7.2 ns
+     - the dip passed into the level shifter and the macro's supply loop
+     - the start pulse moved onto the digital copy of PD inside the
+       co-simulation, so the PD pin stays high from the operating point
+   * - without any PD event Icarus reset nothing and VALID rose one cycle
+       early (scratch co-simulation of the sequencer)
+     - the shim starts Icarus's inputs at 0 and passes an input only when it
+       changes
+     - the start pulse above
+   * - a bias that never started passed both start-up rows (startup, tt,
+       planted-fault trial)
+     - start_us is read against the bench's own final current, which is
+       zero when the bias never starts
+     - a ``bias_current`` row holds the final current between 5 and 20 uA
+   * - a planted fault that cut the bias kick stopped the startup run at
+       30 us with "timestep too small"
+     - the zero-current bias met the next PD edge
+     - the planted fault releases the kick from the wrong node instead, and
+       runs through
+
+6 Layout of the first integrator
+================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - M2.b spacing errors with the generator's gate vias
+     - the Metal2 gate bar lands 0.15 um from the source and drain strips
+     - ``viagate 0`` with the script's own via stack and a 0.2 x 0.73 um
+       Metal2 stub between the strips
+   * - M2.d and M1.d area errors on gate pads at l = 0.5 um and on single
+       gate contacts
+     - the generator's pads are under the minimum area at short gates
+     - every such pad widened (0.5 x 0.21 um Metal1, 0.43 x 0.22 um patch)
+   * - devices placed off their intended positions
+     - ``magic::gencell`` puts the lower left of the cell boundary at the box
+     - the box is moved back by half the device size before the call
+   * - sourcing ota1.tcl overwrote the caller's variables
+     - code under ``namespace eval`` writes globals of the same name
+     - the drawing runs inside a procedure
+   * - pSD.i and pSD.j near the gates with ``topc 0``
+     - the guard ring then sits too close to the gate end
+     - both gate contact rows kept, with the script's own via1 on one
+   * - guard rings misplaced, NW.f1, and LVS shorts of tgate's a to avdd
+     - ``FIXED_BBOX`` is already in um and was scaled again
+     - taken as it is
+   * - V1.a and V1.b off-size cuts
+     - label boxes of generated cells sit 2.5 nm off the 5 nm grid
+     - positions taken from the label box's lower-left corner
+   * - all ota1 pins found at one point
+     - ``findlabel`` right after ``load`` fails silently
+     - the box is set in the loaded cell first
+   * - LVS short of outn to avdd
+     - an OTA rail tap sat on the outn lane
+     - taps moved east of the lanes, and the script stops when drops of two
+       nets would touch
+   * - a stale GDS could pass after a script error
+     - batch Magic exits 0 after a Tcl error
+     - ``make layout`` deletes the GDS first and checks each file afterwards

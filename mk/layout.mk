@@ -22,3 +22,20 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) -m ashdelta.layout_png build/gds/int1.gds doc/int1_layout.png
+
+# ----------------------------------------------------------------------------
+# extraction with fingers merged
+# ----------------------------------------------------------------------------
+# Magic writes one MOS a finger, which makes the whole-circuit run about a
+# third slower. The merged netlist keeps every wire capacitance and puts each
+# set of parallel fingers back into one multi-finger device.
+SIGNOFF ?= signoff
+
+.PHONY: extracted
+
+extracted: layout
+	@mkdir -p build/merged
+	$(SIGNOFF) extract signoff/int1.toml $(LAYOUT_CELLS)
+	@for cell in $(LAYOUT_CELLS); do \
+	    python3 -m ashdelta.fingers build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done

@@ -73,8 +73,8 @@ def test_figures_of_a_known_record(tmp_path):
 def test_state_at_reset_release(tmp_path):
     dvdd, avdd = record(tmp_path)
     figures = dict(wakeup_post.figures(tmp_path, dvdd, avdd))
-    # the reference lies 15 periods after the release, one before VALID
-    left = 1 - np.exp(-1.5)
+    # read 5 ns before the release and 15 periods later, one before VALID
+    left = 1 - np.exp(-(15 * PERIOD - 5e-9) / (10 * PERIOD))
     assert figures["y1_cm_error_mv"] == pytest.approx(4 * left, abs=0.01)
     assert figures["y2_cm_error_mv"] == pytest.approx(7 * left, abs=0.01)
     assert figures["vcm_error_mv"] == pytest.approx(0.5 * left, abs=0.005)
