@@ -373,20 +373,20 @@ set cmfb_devices {
     xnbp  n botp  phia  vbc    xnbn  n botn  phia  vbc
     xnop  n topp  phib  outp   xnon  n topn  phib  outn
     xncp  n botp  phib  cmc    xncn  n botn  phib  cmc
-    xnrap n toprp phia  vcm    xnran n toprn phia  vcm
-    xnrbp n botrp phia  vbc    xnrbn n botrn phia  vbc
-    xnrop n toprp phib  midp   xnron n toprn phib  midn
-    xnrsp n midp  rst   outp   xnrsn n midn  rst   outn
-    xnrcp n botrp phib  midc   xnrcn n botrn phib  midc
-    xnrsc n midc  rst   cmc
+    xnrap n toprp phia  midp   xnran n toprn phia  midn
+    xnrtp n midp  rst   vcm    xnrtn n midn  rst   vcm
+    xnrbp n botrp phia  midb   xnrbn n botrn phia  midb
+    xnrbs n midb  rst   vbc
+    xnrop n toprp phib  outp   xnron n toprn phib  outn
+    xnrcp n botrp phib  cmc    xnrcn n botrn phib  cmc
     xpap  p topp  phiab vcm    xpan  p topn  phiab vcm
     xpop  p topp  phibb outp   xpon  p topn  phibb outn
-    xprap p toprp phiab vcm    xpran p toprn phiab vcm
-    xprop p toprp phibb midp   xpron p toprn phibb midn
-    xprsp p midp  rstb  outp   xprsn p midn  rstb  outn
+    xprap p toprp phiab midp   xpran p toprn phiab midn
+    xprtp p midp  rstb  vcm    xprtn p midn  rstb  vcm
+    xprop p toprp phibb outp   xpron p toprn phibb outn
 }
 
-set north_nets {outp outn cmc vcm vbc topp topn botp botn toprp toprn botrp botrn midp midn midc}
+set north_nets {outp outn cmc vcm vbc topp topn botp botn toprp toprn botrp botrn midp midn midb}
 set south_nets {phia phiab phib phibb rst rstb avdd avss}
 
 # devices in one row, rings on y = 0
