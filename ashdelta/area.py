@@ -100,19 +100,27 @@ def estimate(name, subcircuits, drawn, routing):
     return total
 
 
+def cell_area(log):
+    """Yosys's chip area of wake_seq, in um2, from its synthesis log."""
+    found = re.findall(r"Chip area for module '\\wake_seq': ([0-9.]+)", log)
+    if not found:
+        raise AreaError("no chip area of wake_seq in the synthesis log")
+    return float(found[-1])
+
+
 def main():
     """Prints the macro's estimated area from the drawn cells' areas in a signoff report."""
     import json
 
     if len(sys.argv) != 3:
-        print("usage: python3 -m ashdelta.area REPORT_JSON SEQUENCER_CELL_AREA_UM2", file=sys.stderr)
+        print("usage: python3 -m ashdelta.area REPORT_JSON YOSYS_LOG", file=sys.stderr)
         return 2
     try:
         figures = json.loads(Path(sys.argv[1]).read_text())["figures"]
         drawn = {cell: float(figures[f"{cell}.area_um2"]) for cell in ("int1", "ota1", "cmfb", "tgate")}
         subcircuits = read_subcircuits(sorted(Path("cells").glob("*.spice")))
         # The sequencer is kit cells placed at 60 % utilisation.
-        drawn["wake_seq"] = float(sys.argv[2]) / 0.6
+        drawn["wake_seq"] = cell_area(Path(sys.argv[2]).read_text()) / 0.6
         routing = drawn["ota1"] / device_area("ota1", subcircuits)
         total = estimate("ashdelta", subcircuits, drawn, routing)
     except (OSError, KeyError, ValueError) as error:

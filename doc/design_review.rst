@@ -39,7 +39,8 @@ it once built; every open item also stands in ``signoff/pending``.
      - serious
      - ota2 holds 40 dB over +-0.9 V each side at slow; the model takes its
        range from the DC curve
-     - ``ota2.range_v`` printed at every corner; the sndr bench (open, model)
+     - project row ``ota2_range`` (``ota2_range.range_v``, 0.9 V each side
+       with the CMFB acting) at every corner; the sndr bench (open, model)
    * - R3
      - a strobe at the end of phi2 resolves while phi2d is still high, so
        dacsel swaps the reference switches and shorts VREFP to VREFN
@@ -130,9 +131,10 @@ table below gives each finding with its fix and the run that covers it.
        at slow), and is still 70 mV from its converting value at reset
        release (103 mV at ff, 3.0 V, 105 C)
      - serious
-     - each CMFB carries a 200 fF reset-boost capacitor per side that
-       refreshes with Cs and shares only while rst is high, so the CMFB
-       charge is restored by charge within the reset window
+     - each CMFB carries a 200 fF capacitor per side that shares with Cc on
+       every phi2 but is refreshed only while rst is high, so the CMFB charge
+       is restored within the reset window and no switch that rst drives
+       touches cmc or the outputs
      - project rows ``int1_state_at_release``, ``int2_state_at_release``
        (``wakeup.y1_cm_error_mv``, ``wakeup.y2_cm_error_mv``, 10 mV) and
        ``vcm_at_release`` (``wakeup.vcm_error_mv``, 1 mV) at every corner

@@ -39,3 +39,11 @@ extracted: layout
 	@for cell in $(LAYOUT_CELLS); do \
 	    python3 -m ashdelta.fingers build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
+
+# ----------------------------------------------------------------------------
+# macro area
+# ----------------------------------------------------------------------------
+.PHONY: area
+
+area: wake_seq
+	python3 -m ashdelta.area build/signoff/int1/report.json build/wake_seq_syn.log

@@ -51,3 +51,10 @@ def test_unknown_model_and_bad_length_fail(tmp_path):
         area.device_area("missing", write(tmp_path))
     with pytest.raises(area.AreaError):
         area.read_subcircuits([tmp_path / "absent.spice"])
+
+
+def test_sequencer_area_from_the_synthesis_log():
+    log = "   Chip area for module '\\wake_seq': 702.172800\n"
+    assert area.cell_area(log) == pytest.approx(702.1728)
+    with pytest.raises(area.AreaError):
+        area.cell_area("   Chip area for module '\\other': 5.0\n")
