@@ -6,7 +6,7 @@ SIGNOFF  ?= signoff
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all logic wakeup plots test pytest signoff pending clean
+.PHONY: all logic wakeup plots test pytest signoff pending clean crossings crossings-blocks crossings-wakeup
 
 all: wakeup
 
@@ -38,6 +38,36 @@ signoff: logic
 pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# crossings, outside CI
+# ----------------------------------------------------------------------------
+# One signoff run a bench and crossing, each in its own folder, so that a run
+# that fails or is stopped leaves the others. The wake-up takes about 40
+# minutes of CPU a crossing.
+CROSSING_CONFIG  := crossings/ashdelta_crossings.toml
+CROSSINGS        := slow_cold_3v6 slow_hot fast_hot_3v0 slow_bcs fast_wcs fs_cold_3v6
+CROSSING_BENCHES := ota1 ota2 startup cmfb1 cmfb2 settle lsup comparator powerdown clkgen
+BLOCK_RUNS       := $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),build/crossings/$(b)/$(c).log))
+WAKEUP_RUNS      := $(foreach c,$(CROSSINGS),build/crossings/wakeup/$(c).log)
+CROSSING_TABLE    = $(PYTHON) -m ashdelta.crossings build/crossings doc/crossings.rst "make $@"
+
+crossings: $(BLOCK_RUNS) $(WAKEUP_RUNS)
+	$(CROSSING_TABLE)
+
+crossings-blocks: $(BLOCK_RUNS)
+	$(CROSSING_TABLE)
+
+crossings-wakeup: $(WAKEUP_RUNS)
+	$(CROSSING_TABLE)
+
+# A failed run still leaves its log, with the exit status on its last line.
+.SECONDEXPANSION:
+build/crossings/%.log: $(CROSSING_CONFIG) $(wildcard cells/*.spice) benches/$$(firstword $$(subst /, ,$$*)).spice | logic
+	@mkdir -p $(@D)
+	$(SIGNOFF) sim $(CROSSING_CONFIG) $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) \
+	    --samples 0 --out build/crossings/$* > $@.part 2>&1; echo "exit status $$?" >> $@.part
+	@mv $@.part $@
 
 clean:
 	rm -rf build spec

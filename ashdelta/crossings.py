@@ -1,0 +1,199 @@
+# ----------------------------------------------------------------------------
+# crossings.py  table of the corner crossings runs
+# ----------------------------------------------------------------------------
+import re
+import sys
+import textwrap
+import tomllib
+from pathlib import Path
+
+CONFIG = Path("crossings/ashdelta_crossings.toml")
+BLOCK_BENCHES = ["ota1", "ota2", "cmfb1", "cmfb2", "settle", "startup", "lsup", "comparator",
+                 "clkgen", "powerdown"]
+BENCHES = BLOCK_BENCHES + ["wakeup"]
+
+# Raw measures that the benches print on the way to their figures
+UNIT_SUFFIXES = ("_ns", "_us", "_mv", "_v", "_ua", "_na", "_mw", "_db", "_deg", "_mhz", "_fs")
+COUNTS = ("flips", "stopped", "sel_overlap", "cmean", "model_error")
+
+ROW_LINE = re.compile(r"^row (\S+), ([^:]+): (.*)$")
+ROW_VALUE = re.compile(r"^(\S+)( [^ (]+)? \((.+?)\) at (.+)$")
+
+
+class LogError(Exception):
+    pass
+
+
+def read_corners(config):
+    corners = tomllib.loads(config.read_text()).get("corner", [])
+    if not corners:
+        raise LogError(f"{config}: no crossings")
+    return corners
+
+
+def parse_log(text, bench, crossing):
+    """One run's figures, rows and verdict from the output of signoff sim."""
+    lines = text.splitlines()
+    status = [line for line in lines if line.startswith("exit status ")]
+    if not status:
+        raise LogError(f"{bench} at {crossing}: no exit status, the run did not finish")
+    exit_status = int(status[-1].split()[-1])
+
+    head = f"{bench} {crossing}: "
+    figures, error = {}, None
+    heads = [line[len(head):] for line in lines if line.startswith(head)]
+    if not heads:
+        raise LogError(f"{bench} at {crossing}: the log has no line for this run")
+    if "=" in heads[0] and not heads[0].startswith("ngspice"):
+        for item in heads[0].split(", "):
+            name, _, value = item.partition("=")
+            figures[name.strip()] = value.strip()
+    else:
+        error = heads[0]
+
+    rows = []
+    for line in lines:
+        found = ROW_LINE.match(line)
+        if not found:
+            continue
+        name, verdict, detail = found.groups()
+        value = ROW_VALUE.match(detail)
+        if value:
+            figure = value.group(1) + (value.group(2) or "")
+            rows.append((name, figure, value.group(3), verdict, value.group(4)))
+        else:
+            rows.append((name, "", "", verdict, detail))
+
+    if not figures and error is None:
+        raise LogError(f"{bench} at {crossing}: no figures and no error in the log")
+    return {"figures": figures, "rows": rows, "error": error, "exit": exit_status}
+
+
+def read_run(folder, bench, crossing):
+    log = folder / bench / f"{crossing}.log"
+    if log.exists():
+        try:
+            return parse_log(log.read_text(), bench, crossing)
+        except LogError as problem:
+            return {"state": "unreadable log", "error": str(problem)}
+    if (folder / bench / f"{crossing}.log.part").exists():
+        return {"state": "did not finish", "error": "the run was stopped before it wrote its log"}
+    return {"state": "not run yet", "error": ""}
+
+
+def main_figures(figures):
+    kept = [(name, value) for name, value in figures.items()
+            if name.endswith(UNIT_SUFFIXES) or name in COUNTS]
+    return ", ".join(f"{name} {value}" for name, value in kept)
+
+
+def rst_table(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    for row in rows:
+        lines.append("  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip())
+    lines.append(rule)
+    return "\n".join(lines)
+
+
+def passives(corner):
+    kinds = {corner.get(key, "typ") for key in ("res", "cap", "hbt")}
+    return kinds.pop() if len(kinds) == 1 else "/".join(corner.get(key, "typ") for key in ("res", "cap", "hbt"))
+
+
+def write(folder, output, command, config=CONFIG):
+    corners = read_corners(config)
+    names = [corner["name"] for corner in corners]
+    runs = {(bench, name): read_run(folder, bench, name) for bench in BENCHES for name in names}
+
+    corner_rows = [(corner["name"], corner["process"], f"{corner['vdd']:g}",
+                    f"{corner.get('params', {}).get('dvdd', 1.2):g}", f"{corner['temp']:g}",
+                    passives(corner)) for corner in corners]
+
+    row_rows, figure_rows, problem_rows = [], [], []
+    counts = {"met": 0, "missed": 0, "other": 0}
+    for bench in BENCHES:
+        for name in names:
+            run = runs[(bench, name)]
+            if "state" in run:
+                problem_rows.append((bench, name, run["state"], run["error"]))
+                continue
+            for row, figure, limit, verdict, where in run["rows"]:
+                row_rows.append((bench, name, row, figure, limit, verdict))
+                if verdict.startswith("met"):
+                    counts["met"] += 1
+                elif verdict.startswith("not measured"):
+                    counts["other"] += 1
+                else:
+                    counts["missed"] += 1
+            if run["figures"]:
+                figure_rows.append((bench, name, main_figures(run["figures"])))
+            if run["error"] or run["exit"] != 0:
+                problem_rows.append((bench, name, f"exit status {run['exit']}", run["error"] or ""))
+
+    def paragraph(words):
+        return textwrap.fill(words, 78)
+
+    text = [
+        ".. " + "-" * 76,
+        f".. {output.name}  corner crossings outside CI",
+        ".. " + "-" * 76,
+        "",
+        "================",
+        "Corner crossings",
+        "================",
+        "",
+        "1 Crossings",
+        "===========",
+        "",
+        paragraph("Each block's bench and the whole-circuit wake-up are run once, outside CI, at "
+                  "the crossings that the supply, temperature and process ranges allow. Every "
+                  "figure is from the schematic. The crossings are listed below."),
+        "",
+        rst_table(["crossing", "MOS", "AVDD, V", "DVDD, V", "temperature, C", "passives"], corner_rows),
+        "",
+        "2 Rows",
+        "======",
+        "",
+        paragraph("The table below gives each row that a bench's figures are held to, with "
+                  "signoff's verdict at that crossing. A row that CI judges at tt alone is "
+                  f"judged here as well. The runs gave {sum(counts.values())} verdicts: "
+                  f"{counts['met']} met, {counts['missed']} missed and {counts['other']} "
+                  "without a value."),
+        "",
+        rst_table(["bench", "crossing", "row", "figure", "limit", "verdict"], row_rows)
+        if row_rows else "No run has finished yet.",
+        "",
+        "3 Other figures",
+        "===============",
+        "",
+        "The figures below are printed by the same runs and have no row.",
+        "",
+        rst_table(["bench", "crossing", "figures"], figure_rows)
+        if figure_rows else "No run has finished yet.",
+        "",
+        "4 Runs that failed or were not run",
+        "==================================",
+        "",
+        "The runs below gave no figure, ended with an error or are not run yet.",
+        "",
+        rst_table(["bench", "crossing", "state", "reason"], problem_rows)
+        if problem_rows else "Every run finished.",
+        "",
+        paragraph(f"This page was written by ``{command}`` from the logs in ``{folder}``."),
+        "",
+    ]
+    output.write_text("\n".join(text))
+
+
+def main(argv):
+    if len(argv) != 4:
+        print("usage: python3 -m ashdelta.crossings FOLDER OUTPUT COMMAND", file=sys.stderr)
+        return 2
+    write(Path(argv[1]), Path(argv[2]), argv[3])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
