@@ -39,17 +39,21 @@ def parse_log(text, bench, crossing):
         raise LogError(f"{bench} at {crossing}: no exit status, the run did not finish")
     exit_status = int(status[-1].split()[-1])
 
-    head = f"{bench} {crossing}: "
-    figures, error = {}, None
-    heads = [line[len(head):] for line in lines if line.startswith(head)]
+    # one line a run, or one for each condition of an at sweep
+    head = re.compile(rf"^{re.escape(bench)} {re.escape(crossing)}( [^:]*)?: (.*)$")
+    figures, error = [], None
+    heads = [found.groups() for found in map(head.match, lines) if found]
     if not heads:
         raise LogError(f"{bench} at {crossing}: the log has no line for this run")
-    if "=" in heads[0] and not heads[0].startswith("ngspice"):
-        for item in heads[0].split(", "):
-            name, _, value = item.partition("=")
-            figures[name.strip()] = value.strip()
-    else:
-        error = heads[0]
+    for condition, body in heads:
+        if "=" in body and not body.startswith("ngspice"):
+            values = {}
+            for item in body.split(", "):
+                name, _, value = item.partition("=")
+                values[name.strip()] = value.strip()
+            figures.append(((condition or "").strip(), values))
+        elif error is None:
+            error = body
 
     rows = []
     for line in lines:
@@ -82,9 +86,12 @@ def read_run(folder, bench, crossing):
 
 
 def main_figures(figures):
-    kept = [(name, value) for name, value in figures.items()
-            if name.endswith(UNIT_SUFFIXES) or name in COUNTS]
-    return ", ".join(f"{name} {value}" for name, value in kept)
+    parts = []
+    for condition, values in figures:
+        kept = ", ".join(f"{name} {value}" for name, value in values.items()
+                         if name.endswith(UNIT_SUFFIXES) or name in COUNTS)
+        parts.append(f"{condition}: {kept}" if condition else kept)
+    return "; ".join(parts)
 
 
 def rst_table(header, rows):

@@ -54,7 +54,8 @@ params = {dvdd = 1.32}
 def test_met_rows_and_figures():
     run = crossings.parse_log(MET, "ota1", "slow_hot")
     assert run["exit"] == 0 and run["error"] is None
-    assert run["figures"]["gain_db"] == "63.894"
+    assert run["figures"] == [("", {"cmc_level": "0.75", "gain_db": "63.894", "pm_deg": "85.934",
+                                     "ugf_mhz": "90.1"})]
     assert run["rows"][0] == ("ota1_gain", "63.89435 dB", "at least 60", "met on the schematic", "slow_hot")
     assert run["rows"][1][0] == "ota1_phase_margin"
 
@@ -67,9 +68,23 @@ def test_missed_row_keeps_its_figure():
 
 def test_void_run_gives_its_error():
     run = crossings.parse_log(VOID, "ota2", "slow_cold_3v6")
-    assert run["figures"] == {}
+    assert run["figures"] == []
     assert run["error"].startswith("ngspice: Error")
     assert run["rows"][0][3] == "not measured"
+
+
+def test_sweep_gives_a_line_for_each_condition():
+    log = ("lsup slow_hot dvdd=1.08 vdd=3.0: flips=1, delay_ns=1.49\n"
+           "lsup slow_hot dvdd=1.32 vdd=3.6: flips=1, delay_ns=0.95\n"
+           "row lsup_delay, met on the schematic: 1.49 ns (at most 10) at slow_hot dvdd=1.08 vdd=3.0; "
+           "2 values from 0.95 to 1.49\n"
+           "exit status 0\n")
+    run = crossings.parse_log(log, "lsup", "slow_hot")
+    assert [condition for condition, _ in run["figures"]] == ["dvdd=1.08 vdd=3.0", "dvdd=1.32 vdd=3.6"]
+    assert run["figures"][1][1]["delay_ns"] == "0.95"
+    assert run["rows"][0][1:3] == ("1.49 ns", "at most 10")
+    text = crossings.main_figures(run["figures"])
+    assert text == "dvdd=1.08 vdd=3.0: flips 1, delay_ns 1.49; dvdd=1.32 vdd=3.6: flips 1, delay_ns 0.95"
 
 
 def test_other_bench_line_is_not_taken():
