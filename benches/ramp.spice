@@ -17,7 +17,7 @@ ramp: supplies ramp in either order with PD high
 
 * The off stacks of the clock generator float at slow, so every node gets
 * 1 Tohm to ground (at most 3.6 pA a node, counted in the figure).
-.options rshunt=1e12 reltol=1e-3
+.options rshunt=1e12
 
 * ----------------------------------------------------------------------------
 * supplies through 1 ohm
@@ -80,7 +80,7 @@ foreach order 1 2
     alterparam dvdd_at = 0.5u
   end
   reset
-  tran 1n $&run_stop
+  tran 0.5n $&run_stop
   meas tran iavdd avg i(vavdd) from=$&avg_from to=$&avg_till
   meas tran idvdd avg i(vdvdd) from=$&avg_from to=$&avg_till
   meas tran irefp avg i(vrefp) from=$&avg_from to=$&avg_till
