@@ -53,8 +53,7 @@ rlow   avss    off    50
 
 * Switches are held in phi2 with selp high, so each Cs1 lies between its
 * summing node and a reference. 1 Gohm across each Cint1 closes the loop at
-* DC only, so the differential output equals the input-referred offset
-* within 1/A. cmc is charge-held in the macro. Here it comes through 1 Gohm
+* DC only, so outp less outn equals the input-referred offset within 1/A. cmc is charge-held in the macro. Here it comes through 1 Gohm
 * from vcmcb, which the search below sets for an output common mode at vcm.
 vcmcb  ncmcb   0      0.8
 rcmc   ncmcb   cmc    1e9
