@@ -258,3 +258,43 @@ topology and its current at tt from its own bench (schematic).
    * - wake_seq
      - SystemVerilog, 33 kit cells after synthesis, about 700 um2
      - leakage
+
+6 Layout and area
+=================
+
+The first integrator is drawn by ``layout/int1.tcl`` in batch Magic from the
+kit's device generators (``make layout``), with ota1 (``layout/ota1.tcl``),
+the CMFB and the transmission gate as cells of their own. Every MOS carries
+its own guard ring, and only AVSS taps the substrate. Cs1 and Cint1 are built
+from one 18.3 um cap_cmim unit, so that the 0.25 weight is a count of units
+(one Cs1 unit and four Cint1 units each side). The ten units sit in two rows
+of five in common centroid, Cs1p and Cs1n in the middle column, inside a ring
+of 18 dummy units whose plates are tied to AVSS. ota1's input pair is one
+interdigitated device with dummy fingers tied to the tail, and its sinks,
+cascodes and sources are mirrored pairs about the cell's axis.
+
+.. figure:: int1_layout.png
+
+   The drawn first integrator (rendered from ``build/gds/int1.gds`` by
+   ``ashdelta/layout_png.py``). The capacitor array is at the left, ota1 at
+   the right above the CMFB, and the twelve transmission gates below.
+
+The drawn cells pass the kit's KLayout DRC with no error and match their
+schematics in LVS (``signoff run signoff/int1.toml``). The areas below are
+from that LVS, and the rest of the macro is estimated by ``make area`` from
+its netlists: each device's footprint, times the routing factor of the drawn
+ota1 (1.72), with the sequencer's synthesised cell area at 60 % utilisation.
+
+=======================  ==========  ======================================
+part                     area, um2   source
+=======================  ==========  ======================================
+int1                     39,141      drawn (251.5 x 155.6 um)
+ota1 (in int1)           4,783       drawn
+cmfb (in int1)           3,610       drawn
+int2                     11,293      estimate, drawn cmfb and tgate
+bias with 10 pF VCM cap  14,789      estimate
+clkgen                   3,200       estimate
+comparator               804         estimate
+wake_seq                 1,170       estimate from 702 um2 of kit cells
+whole macro              90,132      estimate, with 14 pF of decoupling
+=======================  ==========  ======================================
