@@ -175,7 +175,8 @@ def write(folder, output, command, config=CONFIG):
         "3 Other figures",
         "===============",
         "",
-        "Every figure with a unit that the same runs print is listed below, including those held to a row.",
+        paragraph("Every figure with a unit that the same runs print is listed below, including "
+                  "those held to a row."),
         "",
         rst_table(["bench", "crossing", "figures"], figure_rows)
         if figure_rows else "No run has finished yet.",

@@ -112,7 +112,8 @@ powerdown  fs_cold_3v6    powerdown_current     0.008655254 uA  at most 2    met
 3 Other figures
 ===============
 
-Every figure with a unit that the same runs print is listed below, including those held to a row.
+Every figure with a unit that the same runs print is listed below, including
+those held to a row.
 
 ==========  =============  ========================================================================================================================================================================================================================================================================================================================================
 bench       crossing       figures
