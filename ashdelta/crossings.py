@@ -8,7 +8,7 @@ import tomllib
 from pathlib import Path
 
 CONFIG = Path("crossings/ashdelta_crossings.toml")
-BLOCK_BENCHES = ["ota1", "ota2", "cmfb1", "cmfb2", "settle", "startup", "lsup", "comparator",
+BLOCK_BENCHES = ["ota1", "ota2", "ota2_range", "cmfb1", "cmfb2", "settle", "startup", "lsup", "comparator",
                  "clkgen", "powerdown"]
 BENCHES = BLOCK_BENCHES + ["wakeup"]
 

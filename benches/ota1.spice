@@ -161,8 +161,10 @@ op
 let high = v(vsup)
 set highv = $&high
 
-* cmc level that puts the open-loop output common mode at vcm
-dc vcmcb 0.5 1.1 2m
+* cmc level that puts the open-loop output common mode at vcm, swept down
+* because a first point at 0.5 V can converge only through the transient
+* fallback
+dc vcmcb 1.1 0.5 -2m
 meas dc cmc_coarse when v(olp)=1.5
 let lo = cmc_coarse - 3m
 let hi = cmc_coarse + 3m
