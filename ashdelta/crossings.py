@@ -155,8 +155,11 @@ def write(folder, output, command, config=CONFIG):
         "===========",
         "",
         paragraph("Each block's bench and the whole-circuit wake-up are run once, outside CI, at "
-                  "the crossings that the supply, temperature and process ranges allow. Every "
-                  "figure is from the schematic. The crossings are listed below."),
+                  "the crossings that the supply, temperature and process ranges allow. The "
+                  "drawn first integrator and its cells are simulated from their extraction, "
+                  "and every other block from its schematic, so a verdict reads \"met\" "
+                  "where the bench holds only extracted cells and \"met on the schematic\" "
+                  "where it holds any schematic. The crossings are listed below."),
         "",
         rst_table(["crossing", "MOS", "AVDD, V", "DVDD, V", "temperature, C", "passives"], corner_rows),
         "",

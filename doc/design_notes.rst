@@ -269,3 +269,32 @@ schematic unless the extracted layout is named.
    * - a stale GDS could pass after a script error
      - batch Magic exits 0 after a Tcl error
      - ``make layout`` deletes the GDS first and checks each file afterwards
+
+7 Mismatch, ramp and crossings benches
+======================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - the ramp bench stopped at fast with "timestep too small" on avdd at
+       3.90 us, AVDD first, with DVDD at 0.59 V
+     - the deck had taken reltol 1e-3 and a 1 ns step from the powerdown
+       deck
+     - the configuration's reltol of 1e-4 and a 0.5 ns step; both orders run
+       from 0 V at every corner
+   * - one bisection step of the offsets bench took 13.5 s
+     - the ota1 network and the clock generator were in every transient
+     - the ota1 part and the comparator part are separate ``.if`` blocks,
+       and the comparator is strobed by a phi1-shaped source through 50 ohm
+   * - the supply-order loop of the ramp bench ran DVDD first twice
+     - ngspice's ``if`` took a string as a vector name
+     - a numeric loop variable
+   * - the ota1 bench at fs, 3.6 V, -40 C and the ota2 bench at ss, 3.6 V,
+       -40 C gave no figure (crossings)
+     - the cmc sweep started at 0.5 V, where the output sits at the rail,
+       and fell back to a transient operating point on another branch
+     - both benches sweep cmc from 1.1 V down
