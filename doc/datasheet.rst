@@ -79,6 +79,14 @@ cycle   event
 34.5    VALID rises (N_RUN = 16), 6.53 us after PD at every corner
 ======  ==============================================================
 
+In power-down the integrator outputs drift to a level set by leakage (about
+0.06 V at slow and 3.4 V at fast). While the integrators are in reset, each
+CMFB refreshes a 200 fF capacitor a side besides its 50 fF one, so that its
+charge reaches the converting value within the reset window. At release the
+output common mode is still 7 to 14 mV from its converting value for int1 and
+10 to 17 mV for int2, mostly because VCM itself sits 4 to 7 mV higher in reset
+than in conversion. The corrected mean is not affected (0.3007 to 0.3010).
+
 3.3 Corrected mean
 ------------------
 
@@ -101,12 +109,16 @@ would forward-bias its well.
 4 Characteristics
 =================
 
-The figures below are from the schematic, with junction areas and estimated
-wire loads, in ngspice through the CI runs of ``signoff run
-signoff/ashdelta.toml``. The wake-up figures are from the whole circuit with
-the sequencer co-simulated in Icarus, DC input at x = 0.3, inputs through
-500 ohm, references through 100 ohm, CLK and PD through 50 ohm with 1 ns
-edges. No layout is drawn yet.
+The figures below are from one run of ``.ci/run`` on a clean clone of commit
+7afc09b, through ``signoff run signoff/ashdelta.toml``. The first integrator
+is simulated from its extracted layout (Magic's extraction with its fingers
+merged again) wherever a bench holds it, and every other block from its
+schematic with junction areas and estimated wire loads; rows marked
+extracted hold only drawn cells. The wake-up figures are from the whole
+circuit with the sequencer co-simulated in Icarus, DC input at x = 0.3,
+inputs through 500 ohm, references through 100 ohm, CLK and PD through 50 ohm
+with 1 ns edges. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C,
+wcs passives) and fast (ff, 3.6 V, 105 C, bcs passives).
 
 .. list-table::
    :header-rows: 1
@@ -120,7 +132,7 @@ edges. No layout is drawn yet.
      - bench
    * - active power, all supplies and references
      - at most 4 mW at tt
-     - 2.24 mW
+     - 2.26 mW
      - not a row
      - not a row
      - wakeup
@@ -128,7 +140,7 @@ edges. No layout is drawn yet.
      - at most 2 uA
      - 0.010 uA
      - 0.004 uA
-     - 0.577 uA
+     - 0.568 uA
      - powerdown
    * - PD release to VALID
      - at most 20 us
@@ -138,57 +150,81 @@ edges. No layout is drawn yet.
      - wakeup
    * - corrected mean at x = 0.3, untrimmed
      - 0.28 to 0.32
-     - 0.3005
-     - 0.3005
-     - 0.3009
+     - 0.3007
+     - 0.3007
+     - 0.3010
      - wakeup
    * - narrowest phase, enable to VALID
-     - at least 90 ns
-     - 92.7 ns
-     - 91.5 ns
-     - 93.5 ns
+     - at least 90 ns (own)
+     - 92.5 ns
+     - 91.6 ns
+     - 93.3 ns
      - wakeup
    * - phi2d falling to a decision edge
-     - at least 1 ns
-     - 3.77 ns
-     - 4.36 ns
-     - 3.34 ns
+     - at least 1 ns (own)
+     - 3.83 ns
+     - 4.44 ns
+     - 3.39 ns
      - wakeup
-   * - ota1 DC gain
+   * - int1, int2 common mode at release against conversion
+     - at most 10 mV (own, unmet)
+     - 10.2, 13.3 mV
+     - 6.8, 9.8 mV
+     - 14.3, 17.2 mV
+     - wakeup
+   * - VCM at release against conversion
+     - at most 1 mV (own, unmet)
+     - 5.8 mV
+     - 4.0 mV
+     - 7.4 mV
+     - wakeup
+   * - ota1 DC gain (extracted)
      - at least 60 dB
      - 64.4 dB
      - 63.3 dB
      - 65.0 dB
      - ota1
-   * - ota1 phase margin, worst of phi1, phi2, reset
+   * - ota1 phase margin, worst of phi1, phi2, reset (extracted)
      - at least 60 deg
-     - 83.2 deg
-     - 84.4 deg
-     - 82.1 deg
+     - 83.5 deg
+     - 84.6 deg
+     - 82.4 deg
      - ota1
    * - ota2 phase margin, worst of phi1, phi2, reset
      - at least 45 deg
-     - 75.5 deg
-     - 75.8 deg
-     - 74.9 deg
+     - 76.6 deg
+     - 76.7 deg
+     - 76.0 deg
      - ota2
+   * - ota2 output range each side at 40 dB, CMFB acting
+     - at least 0.9 V (own)
+     - 1.07 V
+     - 1.13 V
+     - 0.94 V
+     - ota2_range
    * - CMFB recovery, first and second OTA
      - at most 90 ns
-     - 38.9, 21.0 ns
-     - 36.9, 20.5 ns
-     - 42.7, 22.1 ns
+     - 30.0, 11.3 ns
+     - 31.1, 13.2 ns
+     - 31.0, 7.8 ns
      - cmfb1, cmfb2
-   * - first integrator settling to 0.1 %
+   * - first integrator settling to 0.1 % (extracted)
      - at most 90 ns
-     - 20.9 ns
-     - 26.7 ns
-     - 17.1 ns
+     - 28.7 ns
+     - 36.1 ns
+     - 24.0 ns
      - settle
    * - bias start after PD release or supply ramp
-     - at most 2 us (own)
+     - at most 5 us, own 2 us
      - 0.21 us
      - 0.18 us
      - 0.24 us
+     - startup
+   * - bias output current
+     - 5 to 20 uA (own)
+     - 10.4 uA
+     - 7.75 uA
+     - 15.0 uA
      - startup
    * - level shifter delay, worst of four supply pairs
      - at most 10 ns (own)
@@ -202,15 +238,29 @@ edges. No layout is drawn yet.
      - 0.63 ns
      - 0.18 ns
      - lsup
+   * - current after either supply ramp with PD high
+     - at most 2 uA (own)
+     - 0.018 uA
+     - 0.010 uA
+     - 0.574 uA
+     - ramp
+
+Under mismatch at tt, with 20 fixed seeds, the worst ota1 offset is -0.0037
+of full scale (limit 0.01) and the worst comparator offset -0.0078 (limit
+0.02), both from the offsets bench on the schematic.
+
+The drawn first integrator alone (``signoff run signoff/int1.toml``) passes
+DRC and LVS and settles to 0.1 % in 28.7 ns at tt, 36.1 ns at slow and 24.0 ns
+at fast on Magic's own extraction with one MOS a finger.
 
 .. figure:: wakeup_tt.png
 
-   Wake-up at tt with x = 0.3 (schematic, wakeup bench of the CI run, drawn
-   by ``ashdelta/plots.py``).
+   Wake-up at tt with x = 0.3 (schematic, wakeup bench of an earlier CI run
+   before the CMFB change and the drawn int1, drawn by ``ashdelta/plots.py``).
 
-The rows still open are listed in ``signoff/pending``: the model and its
-SNDR, the offsets under mismatch, the sequencer's own bench and flow, the
-drawn first integrator with its extracted rows, and the supply-ramp bench.
+The rows still open are listed in ``signoff/pending`` with their figures: the
+model and its SNDR, the sequencer's own bench and flow, the integrators' and
+VCM's state at reset release, and the wakeup run's CPU time.
 
 5 Blocks
 ========
@@ -232,7 +282,7 @@ topology and its current at tt from its own bench (schematic).
      - the same topology, scaled (input pair 30/0.5 um)
      - 153 uA
    * - cmfb
-     - switched-capacitor, Cc 100 fF and Cs 50 fF each side, refreshed in phi1 and shared in phi2, one per OTA
+     - switched-capacitor, Cc 100 fF and Cs 50 fF each side, refreshed in phi1 and shared in phi2, one per OTA; a 200 fF capacitor each side shares in every phi2 and is refreshed only while the integrators are in reset
      - none
    * - tgate
      - NMOS 6/0.45 um and PMOS 16/0.4 um, Ron at most 644 ohm over 0.6 to 2.4 V at slow
@@ -298,3 +348,15 @@ comparator               804         estimate
 wake_seq                 1,170       estimate from 702 um2 of kit cells
 whole macro              90,132      estimate, with 14 pF of decoupling
 =======================  ==========  ======================================
+
+7 Not covered
+=============
+
+The behavioural model, the SNDR row and the model's agreement with the
+transistors are not built yet, and neither are the sequencer's self-checking
+bench, its reset test in Icarus and its OpenROAD flow. Only the first
+integrator is drawn; every other block is simulated from its schematic with
+estimated wire loads. Antenna and density rules are not run on the drawn
+cells, and mismatch is simulated at tt only, for the ota1 and comparator
+offsets. The wake-up run's CPU time is above its budget (``wakeup_cpu`` in
+``signoff/pending``).
