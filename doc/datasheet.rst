@@ -84,7 +84,7 @@ In power-down the integrator outputs drift to a level set by leakage (about
 CMFB refreshes a 200 fF capacitor a side besides its 50 fF one, so that its
 charge reaches the converting value within the reset window. At release the
 output common mode is still 7 to 14 mV from its converting value for int1 and
-10 to 17 mV for int2, mostly because VCM itself sits 4 to 7 mV higher in reset
+10 to 17 mV for int2, partly because VCM itself sits 4 to 7 mV higher in reset
 than in conversion. The corrected mean is not affected (0.3007 to 0.3010).
 
 3.3 Corrected mean
