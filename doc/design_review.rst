@@ -153,8 +153,11 @@ table below gives each finding with its fix and the run that covers it.
        transient fallback
      - minor
      - 10 Gohm node shunts in the switched-capacitor benches, 1 Tohm where
-       1 Gohm bias feeds set a level, and ota2's cmc sweep run downward
-     - the CI run's notes
+       1 Gohm bias feeds set a level, and the OTA benches' cmc sweeps run
+       downward
+     - the CI run's notes: gone for cmfb1, cmfb2 and settle; one sweep point
+       of ota1 at fast and of ota2 at tt still falls back (open,
+       ``op_fallback`` in ``signoff/pending``)
    * - V4
      - a wakeup run takes 1,508 to 2,302 s of CPU a corner against 480 s
        planned
@@ -175,8 +178,12 @@ table below gives each finding with its fix and the run that covers it.
      - serious
      - the RTL's precision is 100 ps, so a step-back shorter than one tick is
        tolerated, and d_cosim's output delay is 100 ps
-     - the wakeup run at every crossing of ``make crossings`` (fs, 3.6 V,
-       -40 C among them)
+     - the wakeup run at the six crossings of ``doc/crossings.rst`` (fs,
+       3.6 V, -40 C among them) and at tt, slow and fast in CI, all run
+       through; the six crossing runs were made with ``signoff sim
+       crossings/ashdelta_crossings.toml wakeup --corner NAME``, which is the
+       target's command without ``--samples 0``, and their logs placed where
+       the target reads them
    * - W1
      - clamping biased OTA outputs to VCM sends their common-mode imbalance
        into the 26 kohm divider
