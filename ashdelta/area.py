@@ -5,7 +5,8 @@ import re
 import sys
 from pathlib import Path
 
-MOS = {"sg13_hv_nmos", "sg13_hv_pmos"}
+from .fingers import MOS, FingerError, number
+
 CAPACITOR = "cap_cmim"
 RESISTOR = "rppd"
 
@@ -15,8 +16,6 @@ MOS_EDGE = 1.0
 CAP_SPACING = 3.0
 RES_SPACING = 1.0
 
-SCALE = {"p": 1e-6, "n": 1e-3, "u": 1.0, "m": 1e3}
-
 
 class AreaError(ValueError):
     pass
@@ -24,10 +23,10 @@ class AreaError(ValueError):
 
 def micrometres(text):
     """A SPICE length such as 18.3u, in um."""
-    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)([pnum]?)", text.lower())
-    if not match:
-        raise AreaError(f"not a length: {text}")
-    return float(match.group(1)) * SCALE.get(match.group(2), 1e6)
+    try:
+        return number(text) * 1e6
+    except FingerError as error:
+        raise AreaError(str(error)) from error
 
 
 def read_subcircuits(paths):
