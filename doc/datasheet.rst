@@ -255,8 +255,8 @@ at fast on Magic's own extraction with one MOS a finger.
 
 .. figure:: wakeup_tt.png
 
-   Wake-up at tt with x = 0.3 (schematic, wakeup bench of an earlier CI run
-   before the CMFB change and the drawn int1, drawn by ``ashdelta/plots.py``).
+   Wake-up at tt with x = 0.3 (extracted int1, rest schematic, wakeup bench
+   of the same CI run, drawn by ``ashdelta/plots.py``).
 
 The rows still open are listed in ``signoff/pending`` with their figures: the
 model and its SNDR, the sequencer's own bench and flow, the integrators' and

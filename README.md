@@ -82,9 +82,9 @@ that run, above the 40-minute budget (pending as `wakeup_cpu`), and the whole
 start-up slip caught by `bias_current`, and a Cs1 unit drawn with its plates
 exchanged, caught by LVS) were both caught.
 
-The wake-up at tt is shown below (schematic, drawn by `ashdelta/plots.py`
-from the wakeup bench's record of an earlier CI run; the circuit has changed
-since in the CMFB and the drawn int1).
+The wake-up at tt from the same run is shown below (extracted int1, rest
+schematic, drawn by `ashdelta/plots.py` from the wakeup bench's record). The
+dense bands are the kicks of each phase.
 
 ![wake-up at tt](doc/wakeup_tt.png)
 
