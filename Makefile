@@ -16,14 +16,14 @@ include mk/layout.mk
 logic: wake_seq
 
 # wake-up at tt
-wakeup: logic
+wakeup: logic extracted
 	$(SIGNOFF) sim signoff/ashdelta.toml wakeup --corner tt
 
 # datasheet figure from the last wake-up run at tt
 WAKEUP_TT := build/signoff/ashdelta.sim.wakeup/spec/wakeup/tt/wakeup.dat
 
 plots:
-	$(PYTHON) -m ashdelta.plots $(WAKEUP_TT) doc/wakeup_tt.png "tt, 3.3 V, 27 C (schematic)"
+	$(PYTHON) -m ashdelta.plots $(WAKEUP_TT) doc/wakeup_tt.png "tt, 3.3 V, 27 C (extracted int1, rest schematic)"
 
 # what CI runs
 test: pytest signoff pending
@@ -64,7 +64,7 @@ crossings-wakeup: $(WAKEUP_RUNS)
 
 # A failed run still leaves its log, with the exit status on its last line.
 .SECONDEXPANSION:
-build/crossings/%.log: $(CROSSING_CONFIG) $(wildcard cells/*.spice) benches/$$(firstword $$(subst /, ,$$*)).spice | logic
+build/crossings/%.log: $(CROSSING_CONFIG) $(wildcard cells/*.spice) benches/$$(firstword $$(subst /, ,$$*)).spice | logic extracted
 	@mkdir -p $(@D)
 	$(SIGNOFF) sim $(CROSSING_CONFIG) $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) \
 	    --samples 0 --out build/crossings/$* > $@.part 2>&1; echo "exit status $$?" >> $@.part
