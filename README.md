@@ -78,9 +78,10 @@ stand in `signoff/pending` with their reason and best figure.
 
 A wakeup run took 3008 s of CPU at tt, 3133 s at slow and 2843 s at fast in
 that run, above the 40-minute budget (pending as `wakeup_cpu`), and the whole
-`.ci/run` took 59 minutes (3522 s) on eight cores while other simulations shared them. The planted faults (a bias
-start-up slip caught by `bias_current`, and a Cs1 unit drawn with its plates
-exchanged, caught by LVS) were both caught.
+`.ci/run` took 59 minutes (3522 s) on eight cores, which other simulations
+shared for part of the run. Both planted faults were caught: a bias start-up
+slip by `bias_current`, and a Cs1 unit drawn with its plates exchanged by
+LVS.
 
 The wake-up at tt from the same run is shown below (extracted int1, rest
 schematic, drawn by `ashdelta/plots.py` from the wakeup bench's record). The
