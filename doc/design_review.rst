@@ -137,7 +137,9 @@ table below gives each finding with its fix and the run that covers it.
        touches cmc or the outputs
      - project rows ``int1_state_at_release``, ``int2_state_at_release``
        (``wakeup.y1_cm_error_mv``, ``wakeup.y2_cm_error_mv``, 10 mV) and
-       ``vcm_at_release`` (``wakeup.vcm_error_mv``, 1 mV) at every corner
+       ``vcm_at_release`` (``wakeup.vcm_error_mv``, 1 mV) at every corner;
+       unmet at 14.3, 17.2 and 7.4 mV at fast and open in
+       ``signoff/pending``
    * - V2
      - settling and CMFB recovery were read against the end of the measured
        phase, so an incomplete transfer or a half-restored common mode still
