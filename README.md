@@ -77,9 +77,11 @@ stand in `signoff/pending` with their reason and best figure.
 | logic and flow rows | | | open (sequencer bench and flow) | | | | logic, flow |
 
 A wakeup run took 3008 s of CPU at tt, 3133 s at slow and 2843 s at fast in
-that run, above the 40-minute budget (pending as `wakeup_cpu`), and the whole
-`.ci/run` took 59 minutes (3522 s) on eight cores, which other simulations
-shared for part of the run. Both planted faults were caught: a bias start-up
+that run, and the whole `.ci/run` took 59 minutes (3522 s) on eight cores,
+which other simulations shared for part of the run. A second `.ci/run` on a
+clean clone of commit 9f19282, alone on the machine, gave the same figures in
+48 minutes (2887 s), with wakeup runs of 2327 s, 2478 s and 2250 s of CPU
+against the 40-minute budget (slow over it, pending as `wakeup_cpu`). Both planted faults were caught: a bias start-up
 slip by `bias_current`, and a Cs1 unit drawn with its plates exchanged by
 LVS.
 
