@@ -44,7 +44,7 @@ pending:
 # crossings, outside CI
 # ----------------------------------------------------------------------------
 # One signoff run a bench and crossing, each in its own folder, so that a run
-# that fails or is stopped leaves the others. The wake-up takes about 40
+# that fails or is stopped leaves the others. The wake-up takes about 55
 # minutes of CPU a crossing.
 CROSSING_CONFIG  := crossings/ashdelta_crossings.toml
 CROSSINGS        := slow_cold_3v6 slow_hot fast_hot_3v0 slow_bcs fast_wcs fs_cold_3v6

@@ -75,21 +75,15 @@ def footprint(model, parameters):
 
 def device_area(name, subcircuits):
     """Sum of device footprints in a subcircuit and everything it holds."""
-    if name not in subcircuits:
-        raise AreaError(f"no subcircuit {name}")
-    total = 0.0
-    for model, parameters in subcircuits[name]:
-        if model in subcircuits:
-            total += device_area(model, subcircuits)
-        else:
-            total += footprint(model, parameters)
-    return total
+    return estimate(name, subcircuits, {}, 1.0)
 
 
 def estimate(name, subcircuits, drawn, routing):
     """Area of a subcircuit in um2: drawn cells as drawn, the rest as device area times routing."""
     if name in drawn:
         return drawn[name]
+    if name not in subcircuits:
+        raise AreaError(f"no subcircuit {name}")
     total = 0.0
     for model, parameters in subcircuits[name]:
         if model in subcircuits:

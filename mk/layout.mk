@@ -26,9 +26,9 @@ layout-png: layout
 # ----------------------------------------------------------------------------
 # extraction with fingers merged
 # ----------------------------------------------------------------------------
-# Magic writes one MOS a finger, which makes the whole-circuit run about a
-# third slower. The merged netlist keeps every wire capacitance and puts each
-# set of parallel fingers back into one multi-finger device.
+# Magic writes one MOS a finger (216 in int1, against 80 once merged). The
+# merged netlist keeps every wire capacitance and puts each set of parallel
+# fingers back into one multi-finger device.
 SIGNOFF ?= signoff
 
 .PHONY: extracted
