@@ -67,3 +67,10 @@ build/wake_seq_cells.spice: build/wake_seq_syn.spice $(STDCELL_SPICE) mk/logic.m
 	    END { print ".ends wake_seq"; \
 	          if (clk != 1) { print "clk feeds " clk + 0 " cells" > "/dev/stderr"; bad = 1 } \
 	          exit bad }' $(STDCELL_SPICE) $< > $@ || { rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------------
+# testbench and reset test, as signoff runs them
+# ----------------------------------------------------------------------------
+.PHONY: logic-bench
+logic-bench:
+	SIGNOFF_DIR=build/logic_bench bash benches/logic.sh

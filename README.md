@@ -111,6 +111,7 @@ everything that failed stands in `signoff/pending`.
 | command | what it does |
 |---|---|
 | `make` | builds the sequencer and runs the whole-circuit wake-up at tt, printing its figures (about 50 minutes of CPU) |
+| `make logic-bench` | runs the sequencer's testbench against its reference model and its reset test in Icarus, as the logic bench does |
 | `make layout` | draws the first integrator in batch Magic into `build/gds/` |
 | `make extracted` | extracts the drawn cells and merges their fingers into `build/merged/` |
 | `make area` | estimates the macro's area from the drawn cells and the netlists |
