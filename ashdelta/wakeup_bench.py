@@ -1,0 +1,51 @@
+# ----------------------------------------------------------------------------
+# wakeup_bench.py  whole-circuit wake-up with the model's corrected mean
+# ----------------------------------------------------------------------------
+import os
+import shutil
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import blocks, model, wakeup_post
+from .waves import WaveError
+
+DECK = "benches/wakeup.spice"
+IMAGE = "build/wake_seq.vvp"
+INPUT = 0.3
+SEED = 1
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    dvdd, avdd = float(os.environ["SIGNOFF_DVDD"]), float(os.environ["SIGNOFF_VDD"])
+
+    # The run gets its own copy of the sequencer image, which d_cosim loads.
+    image = folder / "wake_seq.vvp"
+    shutil.copyfile(blocks.ROOT / IMAGE, image)
+    deck = blocks.compose(DECK, header, netlist, blocks.LISTED, paths={f"$ROOT/{IMAGE}": image})
+
+    # The block runs for the model go alongside the whole-circuit run.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        circuit = pool.submit(blocks.run_deck, "run", deck, folder, 85)
+        figures = pool.submit(blocks.corner_parameters, folder, header, netlist)
+        circuit.result()
+        params = model.Parameters.from_blocks(figures.result())
+
+    results = dict(wakeup_post.figures(folder, dvdd, avdd))
+    predicted = model.corrected_mean(params, model.Terms(), INPUT, SEED)
+    results["model_cmean"] = predicted
+    results["model_error"] = predicted - results["cmean"]
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (blocks.BlockError, WaveError, KeyError, ValueError, OSError) as error:
+        print(f"error: wakeup bench: {error}", file=sys.stderr)
+        sys.exit(1)
