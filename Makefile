@@ -6,7 +6,7 @@ SIGNOFF  ?= signoff
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all logic wakeup plots test pytest signoff pending clean crossings crossings-blocks crossings-wakeup
+.PHONY: all logic wakeup plots sndr model-plots test pytest signoff pending clean crossings crossings-blocks crossings-wakeup
 
 all: wakeup
 
@@ -24,6 +24,16 @@ WAKEUP_TT := build/signoff/ashdelta.sim.wakeup/spec/wakeup/tt/wakeup.dat
 
 plots:
 	$(PYTHON) -m ashdelta.plots $(WAKEUP_TT) doc/wakeup_tt.png "tt, 3.3 V, 27 C (extracted int1, rest schematic)"
+
+# model SNDR at tt, and the datasheet's SNDR and spectrum figures from the
+# block parameters that the sndr bench of the last CI run saved
+sndr: extracted
+	$(SIGNOFF) sim signoff/ashdelta.toml sndr --corner tt
+
+SNDR_TT := build/signoff/ashdelta/spec/sndr/tt/parameters.npz
+
+model-plots:
+	$(PYTHON) -m ashdelta.model_plots $(SNDR_TT) doc/sndr_level.png doc/spectrum.png "tt block parameters"
 
 # what CI runs
 test: pytest signoff pending

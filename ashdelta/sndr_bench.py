@@ -49,6 +49,7 @@ def main():
     started = time.process_time()
     folder = Path(os.environ["SIGNOFF_DIR"])
     figures = blocks.corner_parameters(folder)
+    np.savez(folder / "parameters.npz", **figures)
     params = model.Parameters.from_blocks(figures)
     frequencies = tones()
 
@@ -62,7 +63,8 @@ def main():
 
     print("The ota1 noise term is an estimate from .noise of ota1 in its phi2 network, "
           "sampled at the end of phi2.")
-    print("Each share is the SNDR gained at the worst tone with that term alone switched off.")
+    print("Each share is the SNDR gained at the worst tone with that term alone switched off. "
+          "It is the difference of two 32-record averages, so it scatters by about 0.2 dB.")
     lines = [("sndr_db", min(results))]
     lines += [(f"sndr_{round(tone / 1e3)}khz_db", value) for tone, value in zip(TONES, results)]
     lines += [("worst_tone_khz", TONES[worst] / 1e3), ("ideal_loop_db", floor)]
