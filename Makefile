@@ -12,6 +12,7 @@ all: wakeup
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/flow.mk
 
 logic: wake_seq
 
