@@ -259,7 +259,7 @@ at fast on Magic's own extraction with one MOS a finger.
    of the same CI run, drawn by ``ashdelta/plots.py``).
 
 The rows still open are listed in ``signoff/pending`` with their figures: the
-model and its SNDR, the sequencer's own bench and flow, the integrators' and
+model and its SNDR, the sequencer's own bench, the integrators' and
 VCM's state at reset release, and the wakeup run's CPU time.
 
 5 Blocks
@@ -354,7 +354,7 @@ whole macro              90,132      estimate, with 14 pF of decoupling
 
 The behavioural model, the SNDR row and the model's agreement with the
 transistors are not built yet, and neither are the sequencer's self-checking
-bench, its reset test in Icarus and its OpenROAD flow. Only the first
+bench and its reset test in Icarus. Only the first
 integrator is drawn; every other block is simulated from its schematic with
 estimated wire loads. Antenna and density rules are not run on the drawn
 cells, and mismatch is simulated at tt only, for the ota1 and comparator

@@ -94,7 +94,8 @@ it once built; every open item also stands in ``signoff/pending``.
      - serious
      - fill cells only, no buffer between CLK and its PD gate (``clk_run`` is
        one AND gate), and the powerdown deck runs the sequencer's cells
-     - ``powerdown.dvdd_ua`` at every corner; the flow (open) for the fill
+     - ``powerdown.dvdd_ua`` at every corner; ``flow.clk_fanout`` and
+       ``flow.decap_cells`` on the routed sequencer
    * - B3
      - 300 PSP instances over 25 us may take 5 to 26 minutes a corner
      - minor

@@ -74,7 +74,16 @@ stand in `signoff/pending` with their reason and best figure.
 | ramp_current_avdd_first, _dvdd_first | ramp_*_ua | own, at most 2 uA | 0.018 | 0.010 | 0.574 | schematic, kit-cell sequencer | ramp |
 | ramp_valid_low | valid_high_v | own, within 0.1 V | 0.00003 | 0.0033 | 0.00003 | schematic, kit-cell sequencer | ramp |
 | sndr | sndr_db | at least 68 dB (74 dB stretch) | open (model) | | | | sndr |
-| logic and flow rows | | | open (sequencer bench and flow) | | | | logic, flow |
+| logic rows | | | open (sequencer bench) | | | | logic |
+| flow_slack_slow | slack_slow_ns | at least 0 ns | 0.293 | | | routed sequencer, slow cells | flow |
+| flow_slack_fast | slack_fast_ns | at least 0 ns | 0.123 | | | routed sequencer, fast cells | flow |
+| flow_routed | route_violations | 0 | 0 | | | routed sequencer | flow |
+| flow_clk_fanout | clk_fanout | own, exactly 1 | 1 | | | routed sequencer | flow |
+| flow_decap_cells | decap_cells | own, 0 | 0 | | | routed sequencer | flow |
+
+The flow rows are from `signoff sim signoff/ashdelta.toml flow --corner tt`
+on this branch, not from that CI run. They sit at tt because the flow times
+the sequencer at the standard cells' own slow and fast corners.
 
 A wakeup run took 3008 s of CPU at tt, 3133 s at slow and 2843 s at fast in
 that run, and the whole `.ci/run` took 59 minutes (3522 s) on eight cores,
@@ -113,6 +122,7 @@ everything that failed stands in `signoff/pending`.
 | `make` | builds the sequencer and runs the whole-circuit wake-up at tt, printing its figures (about 50 minutes of CPU) |
 | `make layout` | draws the first integrator in batch Magic into `build/gds/` |
 | `make extracted` | extracts the drawn cells and merges their fingers into `build/merged/` |
+| `make flow` | takes the sequencer through the OpenROAD flow into `build/flow` and prints its slack, routing violations, CLK load and decap count (about 2 minutes) |
 | `make area` | estimates the macro's area from the drawn cells and the netlists |
 | `make crossings` | runs the block benches and the wake-up at the six crossings outside CI and writes `doc/crossings.rst` |
 | `make plots` | redraws `doc/wakeup_tt.png` from the last `make` run |
