@@ -12,6 +12,8 @@ export SDC_FILE           = $(DESIGN_DIR)/constraint.sdc
 
 # corners
 export CORNERS           = slow fast
+export SLOW_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # The platform's PDN needs a core wider than about 55 um for its TopMetal1
