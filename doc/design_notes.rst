@@ -298,3 +298,37 @@ schematic unless the extracted layout is named.
      - the cmc sweep started at 0.5 V, where the output sits at the rail,
        and fell back to a transient operating point on another branch
      - both benches sweep cmc from 1.1 V down
+
+8 Model, logic and flow
+=======================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - the OTA DC-curve deck settled with both outputs at 3.27 V and cmc at
+       1.77 kV
+     - a linear common-mode loop of gain 1000 let Newton land on a solution
+       with the output cascodes out of saturation
+     - the loop is a behavioural source clamped to 0 to 1.5 V with a gain of
+       100, and the outputs start from 1.5 V by nodeset
+   * - the ota1 noise deck found no operating point
+     - with the summing nodes tied to VCM through 1 Gohm, ota1 is open loop
+       at DC and its offset drives the outputs to the rails
+     - noiseless 1 Gohm resistors across Cint1 close the loop at DC; their
+       pole (80 Hz) lies below the 1 kHz start of the noise integral
+   * - the comparator bench inside the model's block runs stopped on an
+       unknown subcircuit
+     - the bench also holds dacsel and lsdn, which the sndr bench's cell
+       list did not name
+     - the sndr bench lists int1, ota1, ota2, cmfb, tgate, comparator,
+       dacsel and lsdn
+   * - two first candidates for the planted model fault left the SNDR
+       unchanged (69.1 dB at tt): ota2's PMOS cascode gates on vcn and on ib
+     - vcn and ib leave the PMOS cascodes in saturation over the swing that
+       the loop uses, so ota2's DC curve kept its range (58 to 68 dB gain)
+     - the planted fault ties ota2's NMOS cascode gates to vbc, which takes
+       the gain to 20 dB and the SNDR to 63 dB at tt
