@@ -36,16 +36,18 @@ xpn   vn  pd   avss  avss  sg13_hv_nmos w=1u   l=0.45u ng=1
 xpp   vp  pdb  avdd  avdd  sg13_hv_pmos w=1u   l=0.45u ng=1
 
 * ----------------------------------------------------------------------------
-* VCM divider, 15 uA
+* VCM divider, about 145 uA
 * ----------------------------------------------------------------------------
 * Both ends are switched, so the decoupling capacitor holds vcm through
-* power-down. The switches are sized near 100 ohm to keep vcm within a few mV.
-* 10 pF keeps the kick of the sampling top plates (2 pF in all) under a sixth
-* of their offset from vcm, and a discharged vcm still settles to 1 % within
-* 1.3 us through the 26 kohm divider.
+* power-down. The sampling top plates and the CMFB capacitors draw another
+* average charge from vcm in reset than in conversion. The divider's 2.6 kohm
+* seen from vcm keeps that shift under 0.5 mV at every corner, at the cost of
+* 145 uA from the references, which lowers full scale by about 1.7 % through
+* 100 ohm sources. 10 pF keeps the kick of the sampling top plates (2 pF in
+* all) under a sixth of their offset from vcm.
 xvp   vtop pd   vrefp avdd  sg13_hv_pmos w=40u  l=0.45u ng=8
-xra   vtop vcm  avss  rppd  w=0.5u l=100u b=0
-xrb   vcm  vbot avss  rppd  w=0.5u l=100u b=0
+xra   vtop vcm  avss  rppd  w=0.5u l=10u b=0
+xrb   vcm  vbot avss  rppd  w=0.5u l=10u b=0
 xvn   vbot pdb  vrefn avss  sg13_hv_nmos w=20u  l=0.45u ng=4
 xcm   vcm  avss cap_cmim w=82u l=82u                      $ 10 pF
 .ends bias

@@ -299,7 +299,31 @@ schematic unless the extracted layout is named.
        and fell back to a transient operating point on another branch
      - both benches sweep cmc from 1.1 V down
 
-8 Model, logic and flow
+8 VCM at reset release
+======================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - after the two CMFB repairs of section 5, VCM still moved 5.8, 4.0 and
+       7.4 mV between reset release and conversion (tt, slow, fast), and the
+       integrators' common mode 10.2 to 17.2 mV with it
+     - the sampling top plates and the CMFB capacitors draw another average
+       charge from VCM in reset than in conversion, and the 26 kohm divider
+       turned it into a shift
+     - third attempt: the divider's rppd are a tenth as long (2.6 kohm seen
+       from VCM, 145 uA). A fifth as long left VCM 1.19 to 1.23 mV off at
+       every corner; a tenth gave 0.40, 0.44 and 0.34 mV, with the
+       integrators within 7.1, 7.2 and 9.1 mV (wakeup runs with ``signoff
+       sim`` at each corner). The references now carry 145 uA, which lowers
+       full scale by about 1.7 % through the bench's 100 ohm sources
+       (corrected mean 0.3058 against 0.3007 at tt)
+
+9 Model, logic and flow
 =======================
 
 .. list-table::
