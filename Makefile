@@ -6,7 +6,7 @@ SIGNOFF  ?= signoff
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all logic wakeup plots sndr model-plots model-table test pytest signoff pending clean crossings crossings-blocks crossings-wakeup
+.PHONY: all logic wakeup plots sndr model-plots model-table results test pytest signoff pending clean crossings crossings-blocks crossings-wakeup
 
 all: wakeup
 
@@ -36,10 +36,13 @@ SNDR_TT := build/signoff/ashdelta/spec/sndr/tt/parameters.npz
 model-plots:
 	$(PYTHON) -m ashdelta.model_plots $(SNDR_TT) doc/sndr_level.png doc/spectrum.png "tt block parameters"
 
-# datasheet table of the model's parameters from the same run
+# datasheet and README tables from the same run
 RUN ?= the last CI run
 model-table:
 	$(PYTHON) -m ashdelta.model_table $(dir $(SNDR_TT)).. doc/model_parameters.rst "$(RUN)"
+
+results:
+	$(PYTHON) -m ashdelta.results_table build/signoff/ashdelta/spec/values.csv doc/results.rst README.md "$(RUN)"
 
 # what CI runs
 test: pytest signoff pending

@@ -82,10 +82,10 @@ cycle   event
 In power-down the integrator outputs drift to a level set by leakage (about
 0.06 V at slow and 3.4 V at fast). While the integrators are in reset, each
 CMFB refreshes a 200 fF capacitor a side besides its 50 fF one, so that its
-charge reaches the converting value within the reset window. At release the
-output common mode is still 7 to 14 mV from its converting value for int1 and
-10 to 17 mV for int2, partly because VCM itself sits 4 to 7 mV higher in reset
-than in conversion. The corrected mean is not affected (0.3007 to 0.3010).
+charge reaches the converting value within the reset window, and the VCM
+divider's low resistance keeps VCM within a millivolt of its converting
+value. At release each integrator's output common mode is within «REL» of
+its converting value.
 
 3.3 Corrected mean
 ------------------
@@ -98,13 +98,19 @@ phi2 before the window and the window's last phi2, so they enclose exactly
 the 64 decisions that the first integrator subtracts. It removes the quantizer
 residue and leaves offset, gain and settling error.
 
-3.4 Supplies
-------------
+3.4 Supplies and references
+---------------------------
 
 PD must be held high while AVDD or DVDD ramps. While DVDD is absent the PD
 level shifter keeps the analog side powered down. VREFP, VREFN, VINP and VINN
 must not rise above AVDD while it ramps, because the VCM divider's PMOS switch
 would forward-bias its well.
+
+While the macro converts, the VCM divider draws «IREF» DC from VREFP into
+VREFN besides the sampling charge. It lowers the full scale seen at the pins
+by the drop across the references' source impedances, about 1.7 % for the
+100 ohm sources of the benches, which the corrected mean reads as a gain
+error. A source impedance under 10 ohm keeps it below 0.2 %.
 
 4 Characteristics
 =================

@@ -13,8 +13,8 @@ The plan was reviewed before any circuit existed, by reading and hand
 calculation, against the requirements alone. Each finding below was worked
 through a concrete case. A second reading of the plan added case S1. The table
 gives each failing case, its severity, the fix taken into the plan and the
-test or run that covers it. "Open" names the part of the macro that will cover
-it once built; every open item also stands in ``signoff/pending``.
+test or run that covers it. Every item still open also stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +40,8 @@ it once built; every open item also stands in ``signoff/pending``.
      - ota2 holds 40 dB over +-0.9 V each side at slow; the model takes its
        range from the DC curve
      - project row ``ota2_range`` (``ota2_range.range_v``, 0.9 V each side
-       with the CMFB acting) at every corner; the sndr bench (open, model)
+       with the CMFB acting) at every corner; the sndr bench reads ota2's
+       range from its DC curve at every corner
    * - R3
      - a strobe at the end of phi2 resolves while phi2d is still high, so
        dacsel swaps the reference switches and shorts VREFP to VREFN
@@ -62,8 +63,8 @@ it once built; every open item also stands in ``signoff/pending``.
      - datasheet rule that PD is held high while a supply ramps; lspd powers
        up asserted while DVDD is absent
      - ``lsup.lspd_up`` and ``lsup.lspd_ua`` printed at every corner; the
-       ramp bench and the Icarus run from random flop states (open, logic
-       bench)
+       ramp bench; ``logic.x_after_reset`` (RTL and gate netlist from random
+       0, 1 and X flop states)
    * - L3
      - a rising enable reaches clkgen while the shifted CLK is high and gives
        a runt phase
@@ -87,7 +88,9 @@ it once built; every open item also stands in ``signoff/pending``.
      - serious
      - floor 69.7 dB from 8 averaged fixed-seed records; each circuit term has
        a share of the margin
-     - open: the sndr bench and a model test of the ideal loop (69.7 +- 0.3 dB)
+     - ``sndr.sndr_db`` at every corner (32 records); the model test of the
+       ideal loop with kT/C reads 70.38 dB from 8 records at seed 1, outside
+       69.7 +- 0.3 dB, and stays in as a listed miss (xfail)
    * - B2
      - decap fill and a clock buffer ahead of the PD gate break the 0.2 uA
        DVDD line, and d_cosim draws no current
@@ -108,7 +111,8 @@ it once built; every open item also stands in ``signoff/pending``.
      - serious
      - ``sndr_db`` is the lowest averaged result of 1, 5 and 13 kHz, and the
        loss budget starts from the 69.2 dB floor
-     - open: the sndr bench, with this rule in its pending entry
+     - ``sndr.sndr_db`` is the lowest of ``sndr_1khz_db``, ``sndr_5khz_db``
+       and ``sndr_13khz_db``, all printed
 
 2 Review of the first circuit
 =============================
@@ -138,9 +142,9 @@ table below gives each finding with its fix and the run that covers it.
        touches cmc or the outputs
      - project rows ``int1_state_at_release``, ``int2_state_at_release``
        (``wakeup.y1_cm_error_mv``, ``wakeup.y2_cm_error_mv``, 10 mV) and
-       ``vcm_at_release`` (``wakeup.vcm_error_mv``, 1 mV) at every corner;
-       unmet at 14.3, 17.2 and 7.4 mV at fast and open in
-       ``signoff/pending``
+       ``vcm_at_release`` (``wakeup.vcm_error_mv``, 1 mV) at every corner,
+       met after a third attempt that lowered the VCM divider's resistance
+       tenfold
    * - V2
      - settling and CMFB recovery were read against the end of the measured
        phase, so an incomplete transfer or a half-restored common mode still
@@ -174,7 +178,7 @@ table below gives each finding with its fix and the run that covers it.
        low pulse on the digital copy of PD lets Icarus see PD rise while the
        PD pin stays high from the operating point
      - the wakeup run (VALID at the counted cycle) and the logic bench's
-       reset test (open)
+       reset test (``logic.x_after_reset``)
    * - V6
      - a wakeup run at fs, 3.6 V, -40 C was voided by a time reversal in the
        Icarus shim when ngspice stepped back after Icarus had advanced
@@ -217,4 +221,6 @@ table below gives each finding with its fix and the run that covers it.
      - the SNDR budget does not close at 13 kHz with 8-record averages
      - serious
      - the budget starts from 69.2 dB and the sndr bench averages 32 records
-     - open: the sndr bench
+     - ``sndr.sndr_db`` from 32 records a tone, with each term's share
+       printed; the first run at slow read 69.10 dB, and every share lay
+       within the 0.2 dB scatter of a difference of two averages
