@@ -84,8 +84,8 @@ In power-down the integrator outputs drift to a level set by leakage (about
 CMFB refreshes a 200 fF capacitor a side besides its 50 fF one, so that its
 charge reaches the converting value within the reset window, and the VCM
 divider's low resistance keeps VCM within a millivolt of its converting
-value. At release each integrator's output common mode is within «REL» of
-its converting value.
+value. At release each integrator's output common mode is within 9.1 mV of
+its converting value, and VCM within 0.44 mV of its own, at every corner.
 
 3.3 Corrected mean
 ------------------
@@ -106,7 +106,7 @@ level shifter keeps the analog side powered down. VREFP, VREFN, VINP and VINN
 must not rise above AVDD while it ramps, because the VCM divider's PMOS switch
 would forward-bias its well.
 
-While the macro converts, the VCM divider draws «IREF» DC from VREFP into
+While the macro converts, the VCM divider draws 146 uA DC from VREFP into
 VREFN besides the sampling charge. It lowers the full scale seen at the pins
 by the drop across the references' source impedances, about 1.7 % for the
 100 ohm sources of the benches, which the corrected mean reads as a gain
@@ -115,160 +115,72 @@ error. A source impedance under 10 ohm keeps it below 0.2 %.
 4 Characteristics
 =================
 
-The figures below are from one run of ``.ci/run`` on a clean clone of commit
-7afc09b, through ``signoff run signoff/ashdelta.toml``. The first integrator
-is simulated from its extracted layout (Magic's extraction with its fingers
-merged again) wherever a bench holds it, and every other block from its
-schematic with junction areas and estimated wire loads; rows marked
-extracted hold only drawn cells. The wake-up figures are from the whole
+The figures below are from one run of ``.ci/run`` with an empty HOME on a
+clean clone of commit f4356f7. The first integrator is simulated from its
+extracted layout (Magic's extraction with its fingers merged again) wherever
+a bench holds it, and every other block from its schematic with junction
+areas and estimated wire loads. The wake-up figures are from the whole
 circuit with the sequencer co-simulated in Icarus, DC input at x = 0.3,
 inputs through 500 ohm, references through 100 ohm, CLK and PD through 50 ohm
 with 1 ns edges. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C,
-wcs passives) and fast (ff, 3.6 V, 105 C, bcs passives).
+wcs passives) and fast (ff, 3.6 V, 105 C, bcs passives). Rows that hold at
+one corner only are blank at the others, and "own" marks the project's rows.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 34 16 12 12 12 14
-
-   * - parameter
-     - limit
-     - tt
-     - slow
-     - fast
-     - bench
-   * - active power, all supplies and references
-     - at most 4 mW at tt
-     - 2.26 mW
-     - not a row
-     - not a row
-     - wakeup
-   * - power-down current, CLK running
-     - at most 2 uA
-     - 0.010 uA
-     - 0.004 uA
-     - 0.568 uA
-     - powerdown
-   * - PD release to VALID
-     - at most 20 us
-     - 6.53 us
-     - 6.53 us
-     - 6.53 us
-     - wakeup
-   * - corrected mean at x = 0.3, untrimmed
-     - 0.28 to 0.32
-     - 0.3007
-     - 0.3007
-     - 0.3010
-     - wakeup
-   * - narrowest phase, enable to VALID
-     - at least 90 ns (own)
-     - 92.5 ns
-     - 91.6 ns
-     - 93.3 ns
-     - wakeup
-   * - phi2d falling to a decision edge
-     - at least 1 ns (own)
-     - 3.83 ns
-     - 4.44 ns
-     - 3.39 ns
-     - wakeup
-   * - int1, int2 common mode at release against conversion
-     - at most 10 mV (own, unmet)
-     - 10.2, 13.3 mV
-     - 6.8, 9.8 mV
-     - 14.3, 17.2 mV
-     - wakeup
-   * - VCM at release against conversion
-     - at most 1 mV (own, unmet)
-     - 5.8 mV
-     - 4.0 mV
-     - 7.4 mV
-     - wakeup
-   * - ota1 DC gain (extracted)
-     - at least 60 dB
-     - 64.4 dB
-     - 63.3 dB
-     - 65.0 dB
-     - ota1
-   * - ota1 phase margin, worst of phi1, phi2, reset (extracted)
-     - at least 60 deg
-     - 83.5 deg
-     - 84.6 deg
-     - 82.4 deg
-     - ota1
-   * - ota2 phase margin, worst of phi1, phi2, reset
-     - at least 45 deg
-     - 76.6 deg
-     - 76.7 deg
-     - 76.0 deg
-     - ota2
-   * - ota2 output range each side at 40 dB, CMFB acting
-     - at least 0.9 V (own)
-     - 1.07 V
-     - 1.13 V
-     - 0.94 V
-     - ota2_range
-   * - CMFB recovery, first and second OTA
-     - at most 90 ns
-     - 30.0, 11.3 ns
-     - 31.1, 13.2 ns
-     - 31.0, 7.8 ns
-     - cmfb1, cmfb2
-   * - first integrator settling to 0.1 % (extracted)
-     - at most 90 ns
-     - 28.7 ns
-     - 36.1 ns
-     - 24.0 ns
-     - settle
-   * - bias start after PD release or supply ramp
-     - at most 5 us, own 2 us
-     - 0.21 us
-     - 0.18 us
-     - 0.24 us
-     - startup
-   * - bias output current
-     - 5 to 20 uA (own)
-     - 10.4 uA
-     - 7.75 uA
-     - 15.0 uA
-     - startup
-   * - level shifter delay, worst of four supply pairs
-     - at most 10 ns (own)
-     - 1.17 ns
-     - 1.51 ns
-     - 0.99 ns
-     - lsup
-   * - CLK duty distortion in the shifter
-     - at most 2 ns (own)
-     - 0.34 ns
-     - 0.63 ns
-     - 0.18 ns
-     - lsup
-   * - current after either supply ramp with PD high
-     - at most 2 uA (own)
-     - 0.018 uA
-     - 0.010 uA
-     - 0.574 uA
-     - ramp
-
-Under mismatch at tt, with 20 fixed seeds, the worst ota1 offset is -0.0037
-of full scale (limit 0.01) and the worst comparator offset -0.0078 (limit
-0.02), both from the offsets bench on the schematic.
+.. include:: results.rst
 
 The drawn first integrator alone (``signoff run signoff/int1.toml``) passes
 DRC and LVS and settles to 0.1 % in 28.7 ns at tt, 36.1 ns at slow and 24.0 ns
-at fast on Magic's own extraction with one MOS a finger.
+at fast on Magic's own extraction with
+one MOS a finger.
 
 .. figure:: wakeup_tt.png
 
    Wake-up at tt with x = 0.3 (extracted int1, rest schematic, wakeup bench
    of the same CI run, drawn by ``ashdelta/plots.py``).
 
-The rows still open are listed in ``signoff/pending`` with their figures: the
-model and its SNDR, the sequencer's own bench, the integrators' and
-VCM's state at reset release, and the wakeup run's CPU time.
+Both configurations end in SIGNOFF PASS in that run, and the four planted
+faults are caught (a bias start-up slip by ``bias_current``, ota2's cascode
+bias by ``sndr``, a synchronous PD in the sequencer by ``logic_bench`` and a
+Cs1 unit with its plates exchanged by LVS). The stretch SNDR row (74 dB) lies
+above the ideal loop (about 69.3 dB at 13 kHz) and stays unmet at 69.08 dB.
+The project's own open items stand in ``signoff/pending``: the wake-up
+run's CPU time and CI's run time, the rppd delays of clkgen, one operating
+point each of the ota1 and ota2 benches that converges only by the transient
+fallback, and one crossing run without a figure.
 
-5 Blocks
+5 Dynamic performance
+=====================
+
+The SNDR below is the behavioural model's (section 9), run with the block
+parameters that the sndr bench simulates at each corner. The input is a
+-6 dBFS sine (0.8 V peak differential), bin-centred at 1.016, 5.078 and
+13.047 kHz, and each figure is the SNDR in 40 kHz of a power spectrum
+averaged over 32 records of 2^16 cycles (Blackman window, fixed seeds, about
++-0.16 dB of scatter). The row takes the lowest of the three. Each tone's figure and each term's
+share, at every corner, are in the table of section 9.
+
+The ideal loop alone (no noise, infinite gain) reads about 69.3 dB at
+13 kHz, where its third harmonic falls in band, so the circuit's terms take
+only a few tenths of a decibel. Each term's share is read by switching that
+term alone off in the same records. The shares are differences of two
+32-record averages and scatter by about 0.2 dB, so none of them stands out
+from the others at any corner. ota1's sampled noise is an estimate from
+.noise. It is about 1.5 times the kT/C of Cs1, three times the plan's half,
+but the loop is limited by its quantization noise, and the share of ota1's
+noise stays within the scatter.
+
+.. figure:: sndr_level.png
+
+   SNDR against input level at 5 kHz, 8 records a level (model, tt block
+   parameters of the CI run, ``make model-plots``).
+
+.. figure:: spectrum.png
+
+   Output spectrum at -6 dBFS and 5 kHz, 8 averaged records (model, tt block
+   parameters of the CI run). The signal's Blackman lobe spreads over seven
+   bins, so its peak bin reads below -6 dBFS.
+
+6 Blocks
 ========
 
 Each block is one SPICE subcircuit in ``cells/``. The table gives its
@@ -298,7 +210,7 @@ topology and its current at tt from its own bench (schematic).
      - 43 uA
    * - bias
      - beta multiplier with rppd (5 uA a branch), three 10 uA sinks, start-up off in PD, rppd VCM divider across the references switched at both ends, 10 pF decoupling
-     - 58 uA with the divider
+     - 42 uA from AVDD, 146 uA from the references through the VCM divider
    * - clkgen
      - enable retimed on both clock edges, NOR3 non-overlap gates, delayed phases, two-stage drivers
      - dynamic
@@ -315,7 +227,34 @@ topology and its current at tt from its own bench (schematic).
      - SystemVerilog, 33 kit cells after synthesis, about 700 um2
      - leakage
 
-6 Layout and area
+7 Sequencer
+===========
+
+The sequencer (``rtl/wake_seq.sv``) takes PD as its asynchronous reset,
+releases it through a two-flop synchroniser on the gated clock and changes
+its enables on the falling CLK edge. Its counts N_RST and N_RUN are
+parameters (16 each). The CLK pin reaches one gate only, which stops the
+clock in power-down.
+
+The logic bench (``benches/logic.sh``) runs two testbenches in Icarus. The
+first drives six sequencers (N_RST, N_RUN of 16/16, 1/1, 1/5, 5/1, 3/3 and
+3/5) against a reference model that counts falling edges of the gated clock
+since PD fell, through whole wake-ups, PD asserted in every state in either
+CLK level, PD pulses from 0.1 ns to almost half a cycle, and CLK stopped high
+or low for up to 3 us. It compares every output after every CLK and PD edge
+(about 238,000 checks). The second starts every flop of the RTL (at two
+count settings) and of the synthesised gate netlist at random 0, 1 or X, from
+300 fixed seeds, asserts PD, and counts outputs still unknown after it. The
+flow bench (``benches/flow.sh``) takes the RTL through the kit's stock
+OpenROAD flow with CORNERS slow and fast and a 5 % derate, fill cells only,
+and the CLK net marked dont_touch. Their figures are in section 4.
+
+PD is asynchronous, so the flow's constraints bound it to 10 ns to the
+resets and the clock gate without a hold or removal check. The enables are
+given 20 ns before the next rising edge, for the level shifters and clkgen.
+Both corners use the flow's nominal parasitic extraction.
+
+8 Layout and area
 =================
 
 The first integrator is drawn by ``layout/int1.tcl`` in batch Magic from the
@@ -355,14 +294,86 @@ wake_seq                 1,170       estimate from 702 um2 of kit cells
 whole macro              90,132      estimate, with 14 pF of decoupling
 =======================  ==========  ======================================
 
-7 Not covered
-=============
+9 Behavioural model
+===================
 
-The behavioural model, the SNDR row and the model's agreement with the
-transistors are not built yet, and neither are the sequencer's self-checking
-bench and its reset test in Icarus. Only the first
-integrator is drawn; every other block is simulated from its schematic with
-estimated wire loads. Antenna and density rules are not run on the drawn
-cells, and mismatch is simulated at tt only, for the ota1 and comparator
-offsets. The wake-up run's CPU time is above its budget (``wakeup_cpu`` in
-``signoff/pending``).
+``ashdelta/model.py`` steps both integrators once a cycle, in volts
+differential, for many records at once. In phi1 of cycle k the comparator
+decides on the second integrator's state, with its offset Vos and hysteresis
+Vh,
+
+.. code-block:: text
+
+   d[k] = +1 if y2[k-1] + Vos > -(Vh/2) d[k-1], otherwise -1
+
+while Cs1 samples the input at the instant kT + dt (dt the clock jitter) with
+the kT/C noise of both phases, and Cs2a and Cs2b sample y1[k-1] with theirs.
+In phi2 each integrator conserves the charge on its summing nodes. With u the
+OTA's differential input, which its DC transfer curve y = F(u) ties to the
+output, and Q the charge that the sampling capacitors bring,
+
+.. code-block:: text
+
+   Cint y[k] + (Cint + Cs) u[k] = Cint y[k-1] + Cint u[k-1] + Q[k]
+   Q1[k] = Cs1 (x[k] + n1[k] - d[k] Vref)
+   Q2[k] = Cs2a (y1[k-1] + na[k] - d[k] Vref) + Cs2b (y1[k-1] + nb[k])
+
+where Vref is VREFP - VREFN. The left side rises with u, so u[k] and y[k] are
+read from a table of the curve, which sets both the gain at each swing and
+the output range. The step of y[k] is then limited by slewing and linear
+settling over the 91 ns of phi2. With infinite gain and full settling the
+equations reduce to those of section 3.1. The model's corrected mean is taken
+as in section 3.3, starting from y1 = y2 = 0 at reset release.
+
+Each term below has a switch, so that it can be turned off alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - term
+     - source of its figures
+   * - kT/C
+     - 4kT/C a capacitor pair, both phases, at the corner's temperature, for
+       Cs1, Cs2a and Cs2b; the capacitances are those of the cap_cmim devices
+       between the named nets of int1 (from the netlist that the bench is
+       given, the extraction where drawn) and of int2, simulated at the
+       corner
+   * - ota1 noise
+     - ``.noise`` of ota1 in int1's phi2 network (``benches/model/ota1_noise.spice``),
+       the OTA's devices only, integrated to 10 GHz at the output and
+       referred to the summing node by beta = Cint1/(Cint1 + Cs1); the
+       summing node's sample at the end of phi2 is the charge that stays in
+       Cs1, so it is added to the input once a cycle. It is an estimate, and
+       a test checks it against 2kT gamma n/(beta C_L) by hand
+   * - gain and range
+     - each OTA's DC transfer curve (``benches/model/ota_dc.spice``) over
+       +-0.3 V of input, with an ideal common-mode loop in place of the
+       switched CMFB
+   * - settling
+     - slew rate and linear time constant of int1 and int2 read from the
+       settle bench's long phi2 (the same deck as the settle row, with the
+       waveforms written out)
+   * - comparator
+     - offset and hysteresis from the comparator bench (no mismatch)
+   * - jitter
+     - 10 ps rms on the input sampling instant, the budget for the clock
+       source; the macro's own clock path is not simulated for jitter
+
+.. include:: model_parameters.rst
+
+10 Not covered
+==============
+
+Only the first integrator is drawn; every other block is simulated from its
+schematic with estimated wire loads. Antenna and density rules are not run on
+the drawn cells, and mismatch is simulated at tt only, for the ota1 and
+comparator offsets. The model leaves out charge injection, the references'
+source impedance (so its corrected mean is about 0.006 below the
+transistors'), ota2's and the comparator's noise, the CMFB's dynamics, the
+summing nodes' parasitic capacitance and mismatch. Its ota1 noise is an
+estimate from .noise, and its jitter a budget figure. The model test of the
+ideal loop reads 70.38 dB from 8 records against 69.7 +- 0.3 dB and is kept
+as a listed miss. The crossings of ``doc/crossings.rst`` were run before the
+VCM divider was lowered to a tenth of its resistance. The wake-up run's CPU
+time is above its budget (``wakeup_cpu`` in ``signoff/pending``).
