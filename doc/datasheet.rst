@@ -151,20 +151,22 @@ fallback, and one crossing run without a figure.
 5 Dynamic performance
 =====================
 
-The SNDR below is the behavioural model's (section 9), run with the block
-parameters that the sndr bench simulates at each corner. The input is a
+The SNDR row of section 4 is the behavioural model's (section 9), run with
+the block parameters that the sndr bench simulates at each corner. The input
+is a
 -6 dBFS sine (0.8 V peak differential), bin-centred at 1.016, 5.078 and
 13.047 kHz, and each figure is the SNDR in 40 kHz of a power spectrum
 averaged over 32 records of 2^16 cycles (Blackman window, fixed seeds, about
-+-0.16 dB of scatter). The row takes the lowest of the three. Each tone's figure and each term's
-share, at every corner, are in the table of section 9.
++-0.16 dB of scatter). The row takes the lowest of the three. Each tone's
+figure and each term's share, at every corner, are in the table of
+section 9.
 
 The ideal loop alone (no noise, infinite gain) reads about 69.3 dB at
 13 kHz, where its third harmonic falls in band, so the circuit's terms take
 only a few tenths of a decibel. Each term's share is read by switching that
 term alone off in the same records. The shares are differences of two
-32-record averages and scatter by about 0.2 dB, so none of them stands out
-from the others at any corner. ota1's sampled noise is an estimate from
+32-record averages and scatter by about 0.2 dB (one standard deviation).
+None of them exceeds 0.35 dB at any corner, so none stands out. ota1's sampled noise is an estimate from
 .noise. It is about 1.5 times the kT/C of Cs1, three times the plan's half,
 but the loop is limited by its quantization noise, and the share of ota1's
 noise stays within the scatter.
