@@ -187,10 +187,10 @@ def ota_noise(log, name="xota"):
                   re.findall(r"^onoise_total_(\S+)\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE))
     if not totals:
         raise BlockError("no per-device noise in the noise run")
-    # A device's own line is the one whose name no other line extends.
-    devices = [key for key in totals if not any(other.startswith(key + "_") for other in totals)
-               and name in key]
-    components = [key for key in devices]
+    # A device's line sums its components (thermal, flicker, junctions), whose
+    # names extend it, so only lines that no other line extends are added.
+    components = [key for key in totals if not any(other.startswith(key + "_") for other in totals)
+                  and name in key]
     if not components:
         raise BlockError(f"no noise contribution of {name}")
     return sum(totals[key] ** 2 for key in components)

@@ -10,7 +10,7 @@ FS = 5.12e6
 OSR = 64
 BAND = FS / (2 * OSR)
 REFERENCE = 1.6          # VREFP - VREFN, differential full scale
-PHASE = 91e-9            # phi2 width from the clock generator
+PHASE = 91e-9            # phi2 width, as the settle bench drives it
 JITTER = 10e-12          # rms, the clock source's budget
 
 

@@ -3,8 +3,9 @@ model: ota1 noise in the integrating phase of int1
 * ota1_noise.spice  ota1 output noise in its phi2 network
 * ----------------------------------------------------------------------------
 * The network is int1 in phi2: Cs1 from the reference to the summing node,
-* Cint1 in feedback, the CMFB capacitors on the outputs. An ideal
-* common-mode loop stands for the CMFB, as in the DC curves.
+* Cint1 in feedback, the CMFB's sense and sampling capacitors on the outputs
+* (its 200 fF reset-boost capacitors are left out). An ideal common-mode loop
+* stands for the CMFB, as in the DC curves.
 
 * ------------------------------------------------------------- supplies -----
 vsup   vsup  0     {vdd}
