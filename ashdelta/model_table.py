@@ -1,9 +1,10 @@
 # ----------------------------------------------------------------------------
 # model_table.py  model parameters per corner for the datasheet
 # ----------------------------------------------------------------------------
-import re
 import sys
 from pathlib import Path
+
+from .blocks import BlockError, printed
 
 CORNERS = ["tt", "slow", "fast"]
 ROWS = [
@@ -41,11 +42,10 @@ ROWS = [
 
 def figures(log):
     text = Path(log).read_text()
-    found = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)$", text, re.MULTILINE))
-    missing = [name for name, *_ in ROWS if name not in found]
-    if missing:
-        raise SystemExit(f"{log}: no {', '.join(missing)}")
-    return {name: float(value) for name, value in found.items()}
+    try:
+        return {name: printed(text, name) for name, *_ in ROWS}
+    except BlockError as error:
+        raise SystemExit(f"{log}: {error}") from error
 
 
 def table(folder, run):

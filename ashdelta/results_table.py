@@ -78,7 +78,8 @@ def cell(values, row, corner, digits):
     found = values.get((row, corner))
     if not found:
         return ""
-    # two-sided rows: the value furthest from the middle of its spread
+    # rows whose limit is a floor take the lowest value, the others the one
+    # furthest from zero, which suits maxima and limits centred on zero
     return f"{max(found, key=abs) if row not in LOW_IS_WORSE else min(found):.{digits}f}"
 
 
