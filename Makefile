@@ -50,9 +50,25 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run at once, each under its own time budget in minutes,
+# and each log is printed whole when all have ended. The macro's three wakeup
+# corners leave most cores free for the others.
+BUDGET_ashdelta := 90
+BUDGET_int1     := 30
+BUDGET_DEFAULT  := 30
+budget = $(or $(BUDGET_$(basename $(notdir $(1)))),$(BUDGET_DEFAULT))
+
 signoff: logic extracted
+	@mkdir -p build/logs
+	@$(foreach config,$(CONFIGS),\
+	    ( timeout $(call budget,$(config))m $(SIGNOFF) run $(config) > build/logs/$(notdir $(config)).log 2>&1; \
+	      echo $$? > build/logs/$(notdir $(config)).status ) & ) wait
 	@status=0; for config in $(CONFIGS); do \
-	    $(SIGNOFF) run $$config || status=1; \
+	    name=$$(basename $$config); \
+	    echo "---- signoff run $$config ----"; cat build/logs/$$name.log; \
+	    code=$$(cat build/logs/$$name.status); \
+	    if [ "$$code" = 124 ]; then echo "$$config: stopped at its time budget"; fi; \
+	    [ "$$code" = 0 ] || status=1; \
 	done; exit $$status
 
 pending:

@@ -251,7 +251,7 @@ def corner_parameters(folder, header=None, netlist=None, temp=None, jobs=4):
                           save=[".save v(y2p) v(y2n)"],
                           control=["let y2 = v(y2p) - v(y2n)", "set wr_singlescale", "set wr_vecnames",
                                    "wrdata settle_wave.dat y1 y2"]),
-        "comparator": compose("benches/comparator.spice", header, netlist, LISTED),
+        "comparator": compose("benches/model/comparator.spice", header, netlist, LISTED),
     }
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {name: pool.submit(run_deck, name, text, folder) for name, text in decks.items()}

@@ -40,15 +40,20 @@ def corrected_mean(time, clk, bs, y1, threshold, start, full_scale, setup=5e-9):
     return decisions.mean() + step, decisions.mean(), (edges[0], edges[-1])
 
 
+def average(time, value, start, stop):
+    """Time average of a sampled value over [start, stop]."""
+    if not start < stop or start < time[0] or stop > time[-1]:
+        raise WaveError("the averaging window lies outside the record")
+    # The record's own time points are kept, because the sampling current
+    # comes in spikes far narrower than any even grid over the window.
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    return np.trapezoid(np.interp(points, time, value), points) / (stop - start)
+
+
 def average_power(time, supplies, start, stop):
     """Mean of the sum of volts times amperes drawn, over [start, stop]."""
-    if not start < stop or start < time[0] or stop > time[-1]:
-        raise WaveError("the power window lies outside the record")
-    grid = np.linspace(start, stop, 20001)
-    total = np.zeros_like(grid)
-    for volts, amperes in supplies:
-        total += np.interp(grid, time, volts) * np.interp(grid, time, amperes)
-    return np.trapezoid(total, grid) / (stop - start)
+    return average(time, sum(volts * amperes for volts, amperes in supplies), start, stop)
 
 
 def high_times(time, value, threshold, start, stop):

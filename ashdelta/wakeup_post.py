@@ -40,6 +40,7 @@ def figures(folder, dvdd, avdd):
     supplies = [(waves["avdd_src"], waves["iavdd"]), (waves["dvdd_src"], waves["idvdd"]),
                 (waves["refp_src"], waves["irefp"]), (waves["refn_src"], waves["irefn"])]
     power = measure.average_power(time, supplies, start, stop)
+    reference_current = measure.average(time, waves["irefp"], start, stop)
 
     enable_at = measure.crossings(time, waves["enable"], digital, rising=True)
     if enable_at.size == 0:
@@ -66,6 +67,7 @@ def figures(folder, dvdd, avdd):
     pd_low = waves["pd_a"][time < pd_at].min()
 
     return [("valid_us", valid_s * 1e6), ("cmean", cmean), ("bit_mean", bit_mean), ("active_mw", power * 1e3),
+            ("iref_ua", reference_current * 1e6),
             ("min_phase_ns", narrowest * 1e9), ("q_after_phi2d_ns", margin * 1e9),
             ("y1_cm_error_mv", abs(y1_error) * 1e3), ("y2_cm_error_mv", abs(y2_error) * 1e3),
             ("vcm_error_mv", abs(vcm_error) * 1e3), ("y1_cm_pd_v", y1cm_pd), ("y2_cm_pd_v", y2cm_pd),

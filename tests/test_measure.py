@@ -104,6 +104,26 @@ def test_average_power_window_outside_the_record():
         measure.average_power(time, supply, 0.5e-6, 2e-6)
 
 
+# reference current
+def test_average_of_sampling_pulses():
+    # 2 ns pulses of 1 mA once every period average to 2 ns / period of it
+    time = np.linspace(0, 20 * PERIOD, 400001)
+    pulses = np.where((time % PERIOD) < 2e-9, 1e-3, 0.0)
+    assert measure.average(time, pulses, 2 * PERIOD, 12 * PERIOD) == pytest.approx(1e-3 * 2e-9 / PERIOD, rel=2e-3)
+
+
+def test_average_keeps_the_sign():
+    time = np.linspace(0, 1e-6, 1001)
+    assert measure.average(time, np.full_like(time, -4e-6), 0.1e-6, 0.9e-6) == pytest.approx(-4e-6)
+
+
+@pytest.mark.parametrize("window", [(0.5e-6, 2e-6), (-1e-6, 0.5e-6), (0.6e-6, 0.4e-6)])
+def test_average_window_outside_or_reversed(window):
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(WaveError):
+        measure.average(time, np.ones_like(time), *window)
+
+
 # phases
 @pytest.mark.parametrize("narrow_first", [True, False])
 def test_high_times_finds_the_narrowest(narrow_first):

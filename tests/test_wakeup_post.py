@@ -65,6 +65,7 @@ def test_figures_of_a_known_record(tmp_path):
     assert figures["cmean"] == pytest.approx(X, abs=1e-6)
     expected_mw = (3.3 * 1e-3 + 1.2 * 0.1e-3 + 2.3 * 50e-6 - 0.7 * 50e-6) * 1e3
     assert figures["active_mw"] == pytest.approx(expected_mw, rel=1e-3)
+    assert figures["iref_ua"] == pytest.approx(50.0, rel=1e-6)
     assert figures["min_phase_ns"] == pytest.approx(0.44 * PERIOD * 1e9, abs=0.5)
     assert figures["q_after_phi2d_ns"] == pytest.approx(0.05 * PERIOD * 1e9 + 10 - 0.5, abs=0.5)
     assert figures["cpu_s"] == 123.5
