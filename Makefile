@@ -6,7 +6,7 @@ SIGNOFF  ?= signoff
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all logic wakeup plots sndr model-plots model-table results test pytest signoff pending clean crossings crossings-blocks crossings-wakeup
+.PHONY: all logic wakeup plots sndr model-plots model-table results test pytest signoff pending clean crossings crossings-blocks crossings-wakeup short-pd
 
 all: wakeup
 
@@ -64,21 +64,23 @@ pending:
 # ----------------------------------------------------------------------------
 # One signoff run a bench and crossing, each in its own folder, so that a run
 # that fails or is stopped leaves the others. The wake-up takes about 55
-# minutes of CPU a crossing.
+# minutes of CPU a crossing, and runs twice more at tt to compare 100 ohm and
+# 1 kohm reference sources.
 CROSSING_CONFIG  := crossings/ashdelta_crossings.toml
 CROSSINGS        := slow_cold_3v6 slow_hot fast_hot_3v0 slow_bcs fast_wcs fs_cold_3v6
 CROSSING_BENCHES := ota1 ota2 ota2_range startup cmfb1 cmfb2 settle lsup comparator powerdown clkgen
 BLOCK_RUNS       := $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),build/crossings/$(b)/$(c).log))
 WAKEUP_RUNS      := $(foreach c,$(CROSSINGS),build/crossings/wakeup/$(c).log)
+REFERENCE_RUNS   := build/crossings/wakeup/tt.log build/crossings/wakeup/tt_ref_1k.log
 CROSSING_TABLE    = $(PYTHON) -m ashdelta.crossings build/crossings doc/crossings.rst "make $@"
 
-crossings: $(BLOCK_RUNS) $(WAKEUP_RUNS)
+crossings: $(BLOCK_RUNS) $(WAKEUP_RUNS) $(REFERENCE_RUNS)
 	$(CROSSING_TABLE)
 
 crossings-blocks: $(BLOCK_RUNS)
 	$(CROSSING_TABLE)
 
-crossings-wakeup: $(WAKEUP_RUNS)
+crossings-wakeup: $(WAKEUP_RUNS) $(REFERENCE_RUNS)
 	$(CROSSING_TABLE)
 
 # A failed run still leaves its log, with the exit status on its last line.
@@ -88,6 +90,26 @@ build/crossings/%.log: $(CROSSING_CONFIG) $(wildcard cells/*.spice) benches/$$(f
 	$(SIGNOFF) sim $(CROSSING_CONFIG) $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) \
 	    --samples 0 --out build/crossings/$* > $@.part 2>&1; echo "exit status $$?" >> $@.part
 	@mv $@.part $@
+
+# reference sources through 1 kohm, at tt
+build/crossings/wakeup/tt_ref_1k.log: $(CROSSING_CONFIG) $(wildcard cells/*.spice) benches/wakeup.spice | logic extracted
+	@mkdir -p $(@D)
+	$(SIGNOFF) sim $(CROSSING_CONFIG) wakeup --corner tt --at ref_resistance=1000 \
+	    --samples 0 --out build/crossings/wakeup/tt_ref_1k > $@.part 2>&1; echo "exit status $$?" >> $@.part
+	@mv $@.part $@
+
+# ----------------------------------------------------------------------------
+# short power-down, outside CI
+# ----------------------------------------------------------------------------
+# PD asserted for about 1 us during conversion at tt, about 70 minutes of CPU.
+# The page is written from the log even when the run failed, and says so.
+SHORT_PD_LOG := build/short_pd/tt.log
+
+short-pd: logic extracted
+	@mkdir -p $(dir $(SHORT_PD_LOG))
+	$(SIGNOFF) sim $(CROSSING_CONFIG) short_pd --corner tt --samples 0 --out build/short_pd/tt \
+	    > $(SHORT_PD_LOG) 2>&1; echo "exit status $$?" >> $(SHORT_PD_LOG)
+	$(PYTHON) -m ashdelta.short_pd_doc $(SHORT_PD_LOG) doc/short_powerdown.rst "make short-pd"
 
 clean:
 	rm -rf build spec

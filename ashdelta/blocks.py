@@ -69,6 +69,13 @@ def compose(deck, header, netlist, listed, save=(), control=(), paths=None):
         opening = next(i for i, line in enumerate(text) if line.strip().lower() == ".control")
         closing = max(i for i, line in enumerate(text) if line.strip().lower() == ".endc")
         text = text[:opening] + list(save) + text[opening:closing] + list(control) + text[closing:]
+
+    # The header's parameters are repeated after the deck, as signoff does for
+    # a deck bench, because ngspice keeps the last value and a parameter set
+    # by --at must override the deck's own default.
+    parameters = [line for line in Path(header).read_text().splitlines() if line.lower().startswith(".param")]
+    ending = max((i for i, line in enumerate(text) if line.strip().lower() == ".end"), default=len(text))
+    text = text[:ending] + parameters + text[ending:]
     return "\n".join(text) + "\n"
 
 

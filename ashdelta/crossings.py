@@ -12,6 +12,11 @@ BLOCK_BENCHES = ["ota1", "ota2", "ota2_range", "cmfb1", "cmfb2", "settle", "star
                  "clkgen", "powerdown"]
 BENCHES = BLOCK_BENCHES + ["wakeup"]
 
+# The wake-up at tt through 100 ohm and through 1 kohm references, each logged
+# under its own name but printed by signoff under the corner tt.
+REFERENCE_RUNS = [("wakeup", "tt", "tt"), ("wakeup", "tt_ref_1k", "tt")]
+REFERENCE_LIMIT = 0.002
+
 # Raw measures that the benches print on the way to their figures
 UNIT_SUFFIXES = ("_ns", "_us", "_mv", "_v", "_ua", "_na", "_mw", "_db", "_deg", "_mhz", "_fs")
 COUNTS = ("flips", "stopped", "sel_overlap", "cmean", "model_error")
@@ -73,16 +78,40 @@ def parse_log(text, bench, crossing):
     return {"figures": figures, "rows": rows, "error": error, "exit": exit_status}
 
 
-def read_run(folder, bench, crossing):
-    log = folder / bench / f"{crossing}.log"
+def read_run(folder, bench, name, crossing=None):
+    log = folder / bench / f"{name}.log"
     if log.exists():
         try:
-            return parse_log(log.read_text(), bench, crossing)
+            return parse_log(log.read_text(), bench, crossing or name)
         except LogError as problem:
             return {"state": "unreadable log", "error": str(problem)}
-    if (folder / bench / f"{crossing}.log.part").exists():
+    if (folder / bench / f"{name}.log.part").exists():
         return {"state": "did not finish", "error": "the run was stopped before it wrote its log"}
     return {"state": "not run yet", "error": ""}
+
+
+def corrected_mean(run, name):
+    if "state" in run:
+        raise LogError(f"the {name} run: {run['state']}")
+    for _, values in run["figures"]:
+        if "cmean" in values:
+            try:
+                return float(values["cmean"])
+            except ValueError as error:
+                raise LogError(f"the {name} run: {error}") from error
+    raise LogError(f"the {name} run printed no cmean")
+
+
+def reference_case(runs):
+    """Corrected mean through 1 kohm references against 100 ohm, with its verdict."""
+    (_, typical, _), (_, high, _) = REFERENCE_RUNS
+    low_ohm = corrected_mean(runs[("wakeup", typical)], typical)
+    high_ohm = corrected_mean(runs[("wakeup", high)], high)
+    difference = high_ohm - low_ohm
+    verdict = "met" if abs(difference) <= REFERENCE_LIMIT else "missed"
+    if any(row[3].endswith("on the schematic") for row in runs[("wakeup", high)]["rows"]):
+        verdict += " on the schematic"
+    return low_ohm, high_ohm, difference, verdict
 
 
 def main_figures(figures):
@@ -113,6 +142,10 @@ def write(folder, output, command, config=CONFIG):
     corners = read_corners(config)
     names = [corner["name"] for corner in corners]
     runs = {(bench, name): read_run(folder, bench, name) for bench in BENCHES for name in names}
+    for bench, name, crossing in REFERENCE_RUNS:
+        runs[(bench, name)] = read_run(folder, bench, name, crossing)
+    listed = [(bench, name) for bench in BENCHES for name in names]
+    listed += [(bench, name) for bench, name, _ in REFERENCE_RUNS]
 
     corner_rows = [(corner["name"], corner["process"], f"{corner['vdd']:g}",
                     f"{corner.get('params', {}).get('dvdd', 1.2):g}", f"{corner['temp']:g}",
@@ -120,24 +153,30 @@ def write(folder, output, command, config=CONFIG):
 
     row_rows, figure_rows, problem_rows = [], [], []
     counts = {"met": 0, "missed": 0, "other": 0}
-    for bench in BENCHES:
-        for name in names:
-            run = runs[(bench, name)]
-            if "state" in run:
-                problem_rows.append((bench, name, run["state"], run["error"]))
-                continue
-            for row, figure, limit, verdict, where in run["rows"]:
-                row_rows.append((bench, name, row, figure, limit, verdict))
-                if verdict.startswith("met"):
-                    counts["met"] += 1
-                elif verdict.startswith("not measured"):
-                    counts["other"] += 1
-                else:
-                    counts["missed"] += 1
-            if run["figures"]:
-                figure_rows.append((bench, name, main_figures(run["figures"])))
-            if run["error"] or run["exit"] != 0:
-                problem_rows.append((bench, name, f"exit status {run['exit']}", run["error"] or ""))
+    for bench, name in listed:
+        run = runs[(bench, name)]
+        if "state" in run:
+            problem_rows.append((bench, name, run["state"], run["error"]))
+            continue
+        for row, figure, limit, verdict, where in run["rows"]:
+            row_rows.append((bench, name, row, figure, limit, verdict))
+            if verdict.startswith("met"):
+                counts["met"] += 1
+            elif verdict.startswith("not measured"):
+                counts["other"] += 1
+            else:
+                counts["missed"] += 1
+        if run["figures"]:
+            figure_rows.append((bench, name, main_figures(run["figures"])))
+        if run["error"] or run["exit"] != 0:
+            problem_rows.append((bench, name, f"exit status {run['exit']}", run["error"] or ""))
+
+    # reference impedance
+    try:
+        low_ohm, high_ohm, difference, verdict = reference_case(runs)
+        reference_row = (f"{low_ohm:.6g}", f"{high_ohm:.6g}", f"{difference:+.6f}", f"{REFERENCE_LIMIT:g}", verdict)
+    except LogError as problem:
+        reference_row = ("", "", "", f"{REFERENCE_LIMIT:g}", f"not judged, {problem}")
 
     def paragraph(words):
         return textwrap.fill(words, 78)
@@ -156,6 +195,7 @@ def write(folder, output, command, config=CONFIG):
         "",
         paragraph("Each block's bench and the whole-circuit wake-up are run once, outside CI, at "
                   "the crossings that the supply, temperature and process ranges allow. The "
+                  "wake-up is also run at tt with two reference source impedances. The "
                   "drawn first integrator and its cells are simulated from their extraction, "
                   "and every other block from its schematic, so a verdict reads \"met\" "
                   "where the bench holds only extracted cells and \"met on the schematic\" "
@@ -184,7 +224,18 @@ def write(folder, output, command, config=CONFIG):
         rst_table(["bench", "crossing", "figures"], figure_rows)
         if figure_rows else "No run has finished yet.",
         "",
-        "4 Runs that failed or were not run",
+        "4 Reference source impedance",
+        "============================",
+        "",
+        paragraph("The wake-up at tt is run with each reference driven through 1 kohm "
+                  "(``--at ref_resistance=1000``, run tt_ref_1k) and through the testbench's "
+                  "100 ohm (run tt) on the same circuit. Because the references must carry "
+                  "sampling charge only, the corrected mean through 1 kohm must stay within "
+                  f"{REFERENCE_LIMIT:g} of the 100 ohm value. The comparison is given below."),
+        "",
+        rst_table(["cmean, 100 ohm", "cmean, 1 kohm", "difference", "limit", "verdict"], [reference_row]),
+        "",
+        "5 Runs that failed or were not run",
         "==================================",
         "",
         "The runs below gave no figure, ended with an error or are not run yet.",

@@ -16,16 +16,21 @@ INPUT = 0.3
 SEED = 1
 
 
+def compose(folder, header, netlist):
+    """The whole-circuit deck of one corner, with the run's own sequencer image."""
+    # The run gets its own copy of the sequencer image, which d_cosim loads.
+    image = Path(folder) / "wake_seq.vvp"
+    shutil.copyfile(blocks.ROOT / IMAGE, image)
+    return blocks.compose(DECK, header, netlist, blocks.LISTED, paths={f"$ROOT/{IMAGE}": image})
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
     dvdd, avdd = float(os.environ["SIGNOFF_DVDD"]), float(os.environ["SIGNOFF_VDD"])
 
-    # The run gets its own copy of the sequencer image, which d_cosim loads.
-    image = folder / "wake_seq.vvp"
-    shutil.copyfile(blocks.ROOT / IMAGE, image)
-    deck = blocks.compose(DECK, header, netlist, blocks.LISTED, paths={f"$ROOT/{IMAGE}": image})
+    deck = compose(folder, header, netlist)
 
     # The block runs for the model go alongside the whole-circuit run.
     with ThreadPoolExecutor(max_workers=2) as pool:

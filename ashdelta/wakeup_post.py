@@ -48,14 +48,26 @@ def figures(folder, dvdd, avdd):
                     for name in ("phi1", "phi2"))
     margin = measure.decision_margin(time, waves["phi2d"], waves["q"], analog, valid_at, stop)
 
-    # integrator state at reset release, and the power-down state before it
     pd_at = valid_at - valid_s
+    pd_low = waves["pd_a"][time < pd_at].min()
+
+    return [("valid_us", valid_s * 1e6), ("cmean", cmean), ("bit_mean", bit_mean), ("active_mw", power * 1e3),
+            ("min_phase_ns", narrowest * 1e9), ("q_after_phi2d_ns", margin * 1e9),
+            *release_state(time, waves, analog, pd_at, valid_at),
+            ("pd_shifted_min_v", pd_low), ("cpu_s", cpu_seconds(folder / "run.log"))]
+
+
+def release_state(time, waves, analog, pd_at, valid_at):
+    """Integrator and VCM state at the first reset release after pd_at, and before pd_at."""
     release_at = measure.crossings(time, waves["rst"], analog, rising=False)
     release_at = release_at[release_at > pd_at]
     if release_at.size == 0:
         raise WaveError("the integrator reset is never released")
+    if release_at[0] > valid_at:
+        raise WaveError("VALID rises before the integrator reset is released")
     y1cm = (waves["y1p"] + waves["y1n"]) / 2
     y2cm = (waves["y2p"] + waves["y2n"]) / 2
+
     # The release comes with the falling CLK edge, so the state is read at the
     # end of the phi1 before it, clear of the switching.
     settled = release_at[0] - SETTLED_BEFORE
@@ -63,13 +75,8 @@ def figures(folder, dvdd, avdd):
     y2_error = measure.drift(time, y2cm, settled, valid_at, PERIOD)
     vcm_error = measure.drift(time, waves["vcm"], settled, valid_at, PERIOD)
     y1cm_pd, y2cm_pd = sample(time, y1cm, pd_at - 1e-9)[0], sample(time, y2cm, pd_at - 1e-9)[0]
-    pd_low = waves["pd_a"][time < pd_at].min()
-
-    return [("valid_us", valid_s * 1e6), ("cmean", cmean), ("bit_mean", bit_mean), ("active_mw", power * 1e3),
-            ("min_phase_ns", narrowest * 1e9), ("q_after_phi2d_ns", margin * 1e9),
-            ("y1_cm_error_mv", abs(y1_error) * 1e3), ("y2_cm_error_mv", abs(y2_error) * 1e3),
-            ("vcm_error_mv", abs(vcm_error) * 1e3), ("y1_cm_pd_v", y1cm_pd), ("y2_cm_pd_v", y2cm_pd),
-            ("pd_shifted_min_v", pd_low), ("cpu_s", cpu_seconds(folder / "run.log"))]
+    return [("y1_cm_error_mv", abs(y1_error) * 1e3), ("y2_cm_error_mv", abs(y2_error) * 1e3),
+            ("vcm_error_mv", abs(vcm_error) * 1e3), ("y1_cm_pd_v", y1cm_pd), ("y2_cm_pd_v", y2cm_pd)]
 
 
 def main():

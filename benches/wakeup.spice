@@ -10,6 +10,7 @@ wakeup: power-down release to valid and corrected mean, whole circuit
 .param xin = 0.3
 .param refp = 2.3
 .param refn = 0.7
+.param ref_resistance = 100
 .param vcm_in = {(refp + refn) / 2}
 .param vdiff = {xin * (refp - refn)}
 
@@ -26,9 +27,9 @@ rdvdd dvdd_src dvdd 1
 
 * references through 100 ohm
 vrefp refp_src 0 {refp}
-rrefp refp_src vrefp 100
+rrefp refp_src vrefp {ref_resistance}
 vrefn refn_src 0 {refn}
-rrefn refn_src vrefn 100
+rrefn refn_src vrefn {ref_resistance}
 
 * input through 500 ohm each side
 vinp inp_src 0 {vcm_in + vdiff / 2}

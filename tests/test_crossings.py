@@ -133,3 +133,72 @@ def test_config_without_crossings_fails(tmp_path):
     config.write_text('include = "signoff/ashdelta.toml"\n')
     with pytest.raises(crossings.LogError):
         crossings.write(tmp_path, tmp_path / "out.rst", "make crossings", config)
+
+
+# reference source impedance
+def wakeup_log(cmean, condition=""):
+    where = f"tt {condition}".strip()
+    return (f"wakeup {where}: valid_us=6.5318, cmean={cmean}, active_mw=2.31\n"
+            f"row corrected_mean, met on the schematic: {cmean} (at least 0.28, at most 0.32) at {where}\n"
+            "exit status 0\n")
+
+
+def reference_folder(tmp_path, typical, high=None):
+    folder = tmp_path / "runs"
+    (folder / "wakeup").mkdir(parents=True)
+    (folder / "wakeup" / "tt.log").write_text(wakeup_log(typical))
+    if high is not None:
+        (folder / "wakeup" / "tt_ref_1k.log").write_text(wakeup_log(high, "ref_resistance=1000.0"))
+    return folder
+
+
+def reference_runs(folder):
+    return {(bench, name): crossings.read_run(folder, bench, name, crossing)
+            for bench, name, crossing in crossings.REFERENCE_RUNS}
+
+
+def test_reference_case_met(tmp_path):
+    folder = reference_folder(tmp_path, 0.3058, 0.3042)
+    low_ohm, high_ohm, difference, verdict = crossings.reference_case(reference_runs(folder))
+    assert (low_ohm, high_ohm) == (0.3058, 0.3042)
+    assert difference == pytest.approx(-0.0016)
+    assert verdict == "met on the schematic"
+
+
+@pytest.mark.parametrize("high", [0.3030, 0.3084])
+def test_reference_case_missed_either_way(tmp_path, high):
+    folder = reference_folder(tmp_path, 0.3058, high)
+    assert crossings.reference_case(reference_runs(folder))[3] == "missed on the schematic"
+
+
+def test_reference_case_in_the_table(tmp_path):
+    config = tmp_path / "crossings.toml"
+    config.write_text(CONFIG)
+    folder = reference_folder(tmp_path, 0.3058, 0.3042)
+    output = tmp_path / "crossings.rst"
+    crossings.write(folder, output, "make crossings-wakeup", config)
+    words = " ".join(output.read_text().split())
+    assert "0.3058 0.3042 -0.001600 0.002 met on the schematic" in words
+    assert "wakeup tt_ref_1k corrected_mean 0.3042 at least 0.28, at most 0.32 met on the schematic" in words
+
+
+def test_missing_reference_run_fails(tmp_path):
+    folder = reference_folder(tmp_path, 0.3058)
+    with pytest.raises(crossings.LogError, match="tt_ref_1k run: not run yet"):
+        crossings.reference_case(reference_runs(folder))
+
+    config = tmp_path / "crossings.toml"
+    config.write_text(CONFIG)
+    output = tmp_path / "crossings.rst"
+    crossings.write(folder, output, "make crossings-wakeup", config)
+    words = " ".join(output.read_text().split())
+    assert "0.002 not judged, the tt_ref_1k run: not run yet" in words
+    assert "wakeup tt_ref_1k not run yet" in words
+
+
+def test_reference_run_without_cmean_fails(tmp_path):
+    folder = reference_folder(tmp_path, 0.3058, 0.3042)
+    (folder / "wakeup" / "tt_ref_1k.log").write_text(
+        "wakeup tt ref_resistance=1000.0: valid_us=6.5318\nexit status 1\n")
+    with pytest.raises(crossings.LogError, match="no cmean"):
+        crossings.reference_case(reference_runs(folder))

@@ -142,7 +142,8 @@ everything that failed stands in `signoff/pending`.
 | `make sndr` | runs the sndr bench at tt: the block decks for the model's parameters, then the model's SNDR at 1, 5 and 13 kHz with each term's share (about 5 minutes) |
 | `make model-plots` | redraws `doc/sndr_level.png` and `doc/spectrum.png` from the tt parameters of the last CI run |
 | `make model-table`, `make results` | regenerate `doc/model_parameters.rst`, `doc/results.rst` and the README's results table from the last CI run |
-| `make crossings` | runs the block benches and the wake-up at the six crossings outside CI and writes `doc/crossings.rst` |
+| `make crossings` | runs the block benches and the wake-up at the six crossings outside CI, and the wake-up at tt with 100 ohm and 1 kohm reference sources, and writes `doc/crossings.rst` |
+| `make short-pd` | runs the wake-up at tt with PD asserted again for about 1 us during conversion, outside CI, and writes `doc/short_powerdown.rst` (about 70 minutes of CPU) |
 | `make plots` | redraws `doc/wakeup_tt.png` from the last `make` run |
 | `make test` | what CI runs: the Python tests, `signoff run` on every configuration in `signoff/`, then the pending list |
 
