@@ -1,6 +1,22 @@
 * ----------------------------------------------------------------------------
-* bias.spice  beta-multiplier bias and VCM divider
+* bias.spice  beta-multiplier bias, VCM divider and buffer
 * ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* VCM buffer, 45 uA
+* ----------------------------------------------------------------------------
+* A unity-gain five-transistor stage, so its output resistance is 1/gm of the
+* pair. In power-down vn sits at avss and the mirror gate at avdd, and the
+* output goes high-impedance with the 10 pF holding vcm.
+.subckt vcmbuf in fb out vn pdb avdd avss
+xbt   tail vn   avss  avss  sg13_hv_nmos w=18u  l=4u ng=9    $ nine bias units, 45 uA
+xbp   mir  in   tail  avss  sg13_hv_nmos w=160u l=0.5u ng=32 $ wide and short for gm, 1/gm about 1.5 kohm
+xbf   out  fb   tail  avss  sg13_hv_nmos w=160u l=0.5u ng=32
+xbd   mir  mir  avdd  avdd  sg13_hv_pmos w=10u  l=1u ng=2    $ mirror pole well above 10 MHz
+xbo   out  mir  avdd  avdd  sg13_hv_pmos w=10u  l=1u ng=2
+xbc   mir  pdb  avdd  avdd  sg13_hv_pmos w=1u   l=0.45u ng=1 $ power-down clamp
+.ends vcmbuf
+
 .subckt bias vrefp vrefn vcm ib1 ib2 ib3 pd pdb avdd avss
 
 * ----------------------------------------------------------------------------
@@ -36,18 +52,24 @@ xpn   vn  pd   avss  avss  sg13_hv_nmos w=1u   l=0.45u ng=1
 xpp   vp  pdb  avdd  avdd  sg13_hv_pmos w=1u   l=0.45u ng=1
 
 * ----------------------------------------------------------------------------
-* VCM divider, about 145 uA
+* VCM divider, about 3 uA
 * ----------------------------------------------------------------------------
-* Both ends are switched, so the decoupling capacitor holds vcm through
-* power-down. The sampling top plates and the CMFB capacitors draw another
-* average charge from vcm in reset than in conversion. The divider's 2.6 kohm
-* seen from vcm keeps that shift under 0.5 mV at every corner, at the cost of
-* 145 uA from the references, which lowers full scale by about 1.7 % through
-* 100 ohm sources. 10 pF keeps the kick of the sampling top plates (2 pF in
-* all) under a sixth of their offset from vcm.
-xvp   vtop pd   vrefp avdd  sg13_hv_pmos w=40u  l=0.45u ng=8
-xra   vtop vcm  avss  rppd  w=0.5u l=10u b=0
-xrb   vcm  vbot avss  rppd  w=0.5u l=10u b=0
-xvn   vbot pdb  vrefn avss  sg13_hv_nmos w=20u  l=0.45u ng=4
+* Both ends are switched off in power-down.
+xvp   vtop pd   vrefp avdd  sg13_hv_pmos w=2u   l=0.45u ng=1
+xra1  vtop va   avss  rppd  w=0.5u l=240u b=0
+xra2  va   vdiv avss  rppd  w=0.5u l=240u b=0
+xrb1  vdiv vb   avss  rppd  w=0.5u l=240u b=0
+xrb2  vb   vbot avss  rppd  w=0.5u l=240u b=0
+xvn   vbot pdb  vrefn avss  sg13_hv_nmos w=1u   l=0.45u ng=1
+
+* The pair's gate-source capacitance kicks the 130 kohm midpoint with every
+* top-plate charge, and vcm follows it. 0.5 pF cuts that by four and still
+* lets the midpoint settle within 0.4 us of power-down release.
+xcf   vdiv avss cap_cmim w=18.3u l=18.3u                  $ 0.5 pF
+
+* ----------------------------------------------------------------------------
+* VCM output
+* ----------------------------------------------------------------------------
+xbuf  vdiv vcm  vcm   vn    pdb   avdd  avss  vcmbuf
 xcm   vcm  avss cap_cmim w=82u l=82u                      $ 10 pF
 .ends bias
