@@ -17,7 +17,9 @@ wakeup: power-down release to valid and corrected mean, whole circuit
 * Every node gets 1 Tohm to ground, so that the top plates and latches
 * isolated in power-down do not leave the operating point singular. The
 * operating point of the whole macro converges only at the default reltol.
-.options rshunt=1e12 reltol=1e-3
+* KLU solves the extracted int1's larger matrix about a tenth faster than
+* the default solver.
+.options rshunt=1e12 reltol=1e-3 klu
 
 * supplies through 1 ohm
 vavdd avdd_src 0 {vdd}
@@ -57,8 +59,10 @@ xtop avdd 0 dvdd 0 vinp vinn vrefp vrefn clk pd bs valid ashdelta
 
 .control
 set num_threads=1
-* 0.5 us in power-down, 34.5 cycles to valid, 65 measured
-tran 1n 20.2u 0 2n
+* 0.5 us in power-down, 34.5 cycles to valid, 65 measured. Nine tenths of
+* the steps fall within 10 ns of a CLK edge, so the largest step only paces
+* the quiet rest of each phase.
+tran 1n 20.2u 0 5n
 rusage time
 
 let pd = v(pd)

@@ -323,6 +323,32 @@ schematic unless the extracted layout is named.
        full scale by about 1.7 % through the bench's 100 ohm sources
        (corrected mean 0.3058 against 0.3007 at tt)
 
+   * - the references carried 146 uA through the 2.6 kohm divider, so the
+       user's reference impedance set full scale (design review X1)
+     - a divider low enough to hold VCM through the change of load between
+       reset and conversion loads the references
+     - a 3 uA divider of four 240 um rppd across the references and a
+       unity-gain five-transistor buffer on AVDD (45 uA tail at tt, nine
+       5 uA units) driving the 10 pF, off in power-down; output resistance
+       1.69, 1.79 and 1.50 kohm (vcm_buffer bench, tt, slow, fast)
+   * - top-plate kick of 1.31 mV left on VCM at fast (vcm_buffer, first
+       buffer)
+     - the input pair's gate capacitance kicked the 130 kohm divider
+       midpoint by about 9 mV, and VCM followed it while it recovered
+     - 0.5 pF on the midpoint, for 0.05 mV at fast; 1 and 2 pF lengthened
+       the start from power-down at slow to 1.34 and 2.54 us and were
+       rejected
+   * - the bias cell drew 96.1 uA at tt with a ten-unit tail, over the
+       95 uA budget
+     - the tail's share of the budget was taken too large
+     - nine units, for 91.0 uA with the divider; the output resistance rose
+       from 1.55 to 1.69 kohm at tt
+   * - the vcm_buffer bench lost its probe vectors and its printed figures
+     - ``.save`` also limits the .ac vectors, and a ``let`` vector belongs to
+       the plot of the analysis that made it
+     - the probe nodes are saved, and each figure is printed right after its
+       own analysis
+
 9 Model, logic and flow
 =======================
 
