@@ -1,7 +1,9 @@
 # ----------------------------------------------------------------------------
 # model.py  cycle-by-cycle behavioural model of the modulator
 # ----------------------------------------------------------------------------
+import re
 from dataclasses import dataclass, field, replace
+from pathlib import Path
 
 import numpy as np
 
@@ -12,6 +14,7 @@ BAND = FS / (2 * OSR)
 REFERENCE = 1.6          # VREFP - VREFN, differential full scale
 PHASE = 91e-9            # phi2 width, as the settle bench drives it
 JITTER = 10e-12          # rms, the clock source's budget
+SEQUENCER = Path(__file__).resolve().parent.parent / "rtl" / "wake_seq.sv"
 
 
 @dataclass(frozen=True)
@@ -187,15 +190,38 @@ def constant(level):
 # ----------------------------------------------------------------------------
 # corrected mean as the wake-up measures it
 # ----------------------------------------------------------------------------
-def corrected_mean(params, terms, x, seed, run_cycles=16, window=64):
-    """Corrected mean over the window that starts run_cycles after reset release.
+def sequencer_counts(path=SEQUENCER):
+    """Default N_RST and N_RUN of the wake-up sequencer's RTL."""
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", "", Path(path).read_text(), flags=re.DOTALL)
+    counts = []
+    for name in ("N_RST", "N_RUN"):
+        found = re.findall(rf"\bparameter\s+(?:int\s+)?{name}\s*=\s*([^,)]*)[,)]", text)
+        if len(found) != 1 or not re.fullmatch(r"\s*[1-9][0-9]*\s*", found[0]):
+            raise ValueError(f"{path}: no single whole-number default of {name}")
+        counts.append(int(found[0]))
+    return tuple(counts)
 
-    x is the input as a share of full scale. y1 starts at zero, as the reset
-    leaves it, and the first integrator's weight is Cs1/Cint1.
+
+def window_mean(bits, states, first, window):
+    """Corrected mean of the window whose opening y1 sample is states[first]."""
+    stop = first + window
+    if first < 0 or stop >= len(states):
+        raise ValueError(f"a window of {window} cycles from {first} lies outside {len(states)} cycles")
+    decisions = bits[first + 1:stop + 1]
+    return decisions.mean() + (states[stop] - states[first]) / REFERENCE / (0.25 * window)
+
+
+def corrected_mean(params, terms, x, seed, window=64, sequencer=SEQUENCER, source=None):
+    """Corrected mean over the window after VALID, x being the input as a share of full scale.
+
+    y1 starts at zero, as the reset leaves it, and the first integrator's
+    weight is Cs1/Cint1. VALID rises on the N_RUN-th falling CLK edge after the
+    reset release and the window opens at the next rising edge, so its first
+    y1 sample follows N_RUN + 1 phi2 phases. source, if given, replaces the
+    constant input.
     """
-    cycles = run_cycles + window
-    bits, states = simulate(params, terms, constant(x * REFERENCE), cycles, 1, seed)
-    start, stop = run_cycles - 1, run_cycles - 1 + window
-    decisions = bits[0, start + 1:stop + 1]
-    weight = 0.25 * window
-    return decisions.mean() + (states[0, stop] - states[0, start]) / REFERENCE / weight
+    _, run_cycles = sequencer_counts(sequencer)
+    first = run_cycles
+    source = source or constant(x * REFERENCE)
+    bits, states = simulate(params, terms, source, first + 1 + window, 1, seed)
+    return window_mean(bits[0], states[0], first, window)

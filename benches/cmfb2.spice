@@ -3,6 +3,7 @@
 * ----------------------------------------------------------------------------
 .include cells/int1.spice
 .include cells/int2.spice
+.include cells/bias.spice
 
 .param tclk = 195.3125n
 .param trun = {16 * tclk}
@@ -23,16 +24,10 @@ rrefp  nrefp vrefp 100
 vrefn  nrefn 0     0.7
 rrefn  nrefn vrefn 100
 
-* ---------------------------------------------------------- bias sinks ------
-* A bench current sink stands for the bias cell: rppd into an NMOS mirror.
-.subckt ibsink out avdd avss
-xr1    avdd  r1    avss  rppd w=0.5u l=240u b=0
-xr2    r1    gate  avss  rppd w=0.5u l=240u b=0
-xnd    gate  gate  avss  avss sg13_hv_nmos w=4u l=2u ng=1
-xno    out   gate  avss  avss sg13_hv_nmos w=4u l=2u ng=1
-.ends ibsink
-xsink1 ib1   avdd  0     ibsink
-xsink2 ib2   avdd  0     ibsink
+* ---------------------------------------------------------- bias ------------
+* The bias cell's own VCM output goes to a node of its own, so the bench's
+* VCM source alone sets vcm. The spare output sinks from avdd.
+xbias  vrefp vrefn vcm_bias ib1   ib2   avdd  pd    pdb   avdd  0     bias
 
 * ---------------------------------------------------------- phases ----------
 * phi1 from 0, phi2 from half a period, delayed phases fall 1.5 ns later

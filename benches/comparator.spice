@@ -2,6 +2,8 @@ comparator testbench
 * ----------------------------------------------------------------------------
 * comparator.spice  resolve time, hysteresis and supply current
 * ----------------------------------------------------------------------------
+.include cells/bias.spice
+
 .param period=195.3125n half=97.65625n t0=10n
 .param tr0={t0+5*period} tr1={t0+35*period} tr2={t0+65*period}
 
@@ -18,14 +20,18 @@ rdvdd dvdd_s dvdd 1
 vavss avss 0 0
 
 * ----------------------------------------------------------------------------
-* bias sink, 10 uA
+* bias
 * ----------------------------------------------------------------------------
-* The bias cell is not yet there. A kit NMOS mirror fed from an rppd
-* resistor sinks about 10 uA from ib in its place. The resistor length
-* tracks vdd, so the current stays near 10 uA at each supply.
-xrref aux  nref avss rppd w=0.5u l={(vdd-0.86)/10e-6*0.5e-6/260} b=0
-xnref nref nref avss avss sg13_hv_nmos w=4u l=2u
-xnout ib   nref avss avss sg13_hv_nmos w=4u l=2u
+* The bias cell runs from aux, so idd covers the comparator alone. Its VCM
+* output goes to a node of its own, and the spare outputs sink from aux.
+vrefp refp_s 0 2.3
+rrefp refp_s vrefp 100
+vrefn refn_s 0 0.7
+rrefn refn_s vrefn 100
+vpdb  pdb_s 0 {vdd}
+rpdb  pdb_s pdb 50
+rpd   avss pd 50
+xbias vrefp vrefn vcm_bias ib aux aux pd pdb aux avss bias
 
 * ----------------------------------------------------------------------------
 * stimulus

@@ -2,6 +2,8 @@ offsets testbench
 * ----------------------------------------------------------------------------
 * offsets.spice  ota1 and comparator offsets under mismatch
 * ----------------------------------------------------------------------------
+.include cells/bias.spice
+
 .param period=195.3125n half=97.65625n t0=10n
 .param refp=2.3 refn=0.7 fullscale={refp-refn}
 
@@ -26,23 +28,16 @@ vvcm   vcm_s   0      1.5
 rvcm   vcm_s   vcm    100
 
 * ----------------------------------------------------------------------------
-* bias sinks
+* bias
 * ----------------------------------------------------------------------------
-* A bench current sink stands for the bias cell: rppd into an NMOS mirror,
-* about 10 uA. The beta multiplier is left out so that no operating point
-* can settle in its zero-current state.
-.subckt ibsink out avdd avss
-xr1    avdd  r1    avss  rppd w=0.5u l=240u b=0
-xr2    r1    gate  avss  rppd w=0.5u l=240u b=0
-xnd    gate  gate  avss  avss sg13_hv_nmos w=4u l=2u ng=1
-xno    out   gate  avss  avss sg13_hv_nmos w=4u l=2u ng=1
-.ends ibsink
-xsink  ib    avdd  avss  ibsink
-
-* static switch drive
+* static switch drive, which also holds the bias cell out of power-down
 vhigh  high    0      {vdd}
 rhigh  high    on     50
 rlow   avss    off    50
+
+* The bias cell's own VCM output goes to a node of its own, so the bench's
+* VCM source alone sets vcm. The spare outputs sink from avdd.
+xbias  vrefp vrefn vcm_bias ib    avdd  avdd  off   on    avdd  avss  bias
 
 * ----------------------------------------------------------------------------
 * ota1 in the phi2 network of int1

@@ -1,6 +1,7 @@
 * ----------------------------------------------------------------------------
 * ota2.spice  ota2 gain and loop margins in int2
 * ----------------------------------------------------------------------------
+.include cells/bias.spice
 
 * ------------------------------------------------------------- supplies -----
 vsup   vsup  0     {vdd}
@@ -17,17 +18,10 @@ rrefp  nrefp vrefp 100
 vrefn  nrefn 0     0.7
 rrefn  nrefn vrefn 100
 
-* ---------------------------------------------------------- bias sinks ------
-* A bench current sink stands for the bias cell: rppd into an NMOS mirror.
-.subckt ibsink out avdd avss
-xr1    avdd  r1    avss  rppd w=0.5u l=240u b=0
-xr2    r1    gate  avss  rppd w=0.5u l=240u b=0
-xnd    gate  gate  avss  avss sg13_hv_nmos w=4u l=2u ng=1
-xno    out   gate  avss  avss sg13_hv_nmos w=4u l=2u ng=1
-.ends ibsink
-xsink1 ib1   avdd  0     ibsink
-xsink2 ib2   avdd  0     ibsink
-xsink3 ib3   avdd  0     ibsink
+* ---------------------------------------------------------- bias ------------
+* The bias cell's own VCM output goes to a node of its own, so the bench's
+* VCM source alone sets vcm.
+xbias  vrefp vrefn vcm_bias ib1   ib2   ib3   pd    pdb   avdd  0     bias
 
 * ---------------------------------------------------------- open loop -------
 * cmc is a charge-held node; its level comes through 1 Gohm from vcmcb,
@@ -149,13 +143,14 @@ op
 let high = v(vsup)
 set highv = $&high
 
-* cmc level that puts the open-loop output common mode at vcm, swept down
-* because a first point at 0.5 V converges only through the transient fallback
+* cmc level that puts the open-loop output common mode at vcm. Both sweeps
+* run down, because a first point below the crossing (0.5 V, or 3 mV under it
+* with the bias cell in place) converges only through the transient fallback.
 dc vcmcb 1.1 0.5 -2m
 meas dc cmc_coarse when v(olp)=1.5
 let lo = cmc_coarse - 3m
 let hi = cmc_coarse + 3m
-dc vcmcb $&lo $&hi 10u
+dc vcmcb $&hi $&lo -10u
 meas dc cmc_level when v(olp)=1.5
 alter vcmcb dc = $&cmc_level
 op

@@ -3,6 +3,7 @@ ota2 output range with the CMFB acting, in int2
 * ota2_range.spice  ota2 incremental gain against swing, in int2
 * ----------------------------------------------------------------------------
 .include cells/int2.spice
+.include cells/bias.spice
 
 .param tclk = 195.3125n
 .param trst = {3 * tclk}
@@ -22,15 +23,10 @@ rrefp  nrefp vrefp 100
 vrefn  nrefn 0     0.7
 rrefn  nrefn vrefn 100
 
-* ---------------------------------------------------------- bias sink -------
-* A bench current sink stands for the bias cell: rppd into an NMOS mirror.
-.subckt ibsink out avdd avss
-xr1    avdd  r1    avss  rppd w=0.5u l=240u b=0
-xr2    r1    gate  avss  rppd w=0.5u l=240u b=0
-xnd    gate  gate  avss  avss sg13_hv_nmos w=4u l=2u ng=1
-xno    out   gate  avss  avss sg13_hv_nmos w=4u l=2u ng=1
-.ends ibsink
-xsink  ib    avdd  0     ibsink
+* ---------------------------------------------------------- bias ------------
+* The bias cell's own VCM output goes to a node of its own, so the bench's
+* VCM source alone sets vcm. The spare outputs sink from avdd.
+xbias  vrefp vrefn vcm_bias ib    avdd  avdd  pd    pdb   avdd  0     bias
 
 * ---------------------------------------------------------- phases ----------
 vphi1  nphi1   0 pulse(0 {vdd} 0 1n 1n 91n {tclk})

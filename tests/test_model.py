@@ -32,6 +32,53 @@ def test_ideal_loop_follows_difference_equations():
         assert states[0, k] == pytest.approx(y1, abs=1e-12)
 
 
+# ----------------------------------------------------------------------------
+# corrected-mean window
+# ----------------------------------------------------------------------------
+def edge_source(run_cycles, window=64):
+    """Half of full scale before the window, zero inside it, minus half after."""
+    def source(index, offset):
+        level = np.where(index <= run_cycles, 0.5, np.where(index <= run_cycles + window, 0.0, -0.5))
+        return np.broadcast_to(level * model.REFERENCE, offset.shape)
+    return source
+
+
+def test_window_encloses_the_decisions_after_valid():
+    _, run_cycles = model.sequencer_counts()
+    source = edge_source(run_cycles)
+    assert model.corrected_mean(Parameters(), IDEAL, 0.0, seed=1, source=source) == pytest.approx(0.0, abs=1e-12)
+
+    bits, states = model.simulate(Parameters(), IDEAL, source, run_cycles + 66, 1, seed=1)
+    early = model.window_mean(bits[0], states[0], run_cycles - 1, 64)
+    late = model.window_mean(bits[0], states[0], run_cycles + 1, 64)
+    assert early == pytest.approx(0.5 / 64, abs=1e-12)
+    assert late == pytest.approx(-0.5 / 64, abs=1e-12)
+
+
+def test_window_follows_the_sequencer_count():
+    _, run_cycles = model.sequencer_counts()
+    shorter = CASES / "wake_seq_run15.sv"
+    assert model.sequencer_counts(shorter) == (16, 15)
+    value = model.corrected_mean(Parameters(), IDEAL, 0.0, seed=1, sequencer=shorter,
+                                 source=edge_source(run_cycles))
+    assert value == pytest.approx(0.5 / 64 * (run_cycles - 15), abs=1e-12)
+
+
+@pytest.mark.parametrize("case", ["wake_seq_no_run.sv", "wake_seq_garbled.sv", "wake_seq_commented.sv",
+                                  "absent.sv"])
+def test_unreadable_sequencer_count_fails(case):
+    with pytest.raises((ValueError, OSError)):
+        model.sequencer_counts(CASES / case)
+    with pytest.raises((ValueError, OSError)):
+        model.corrected_mean(Parameters(), IDEAL, 0.3, seed=1, sequencer=CASES / case)
+
+
+def test_window_outside_the_record_fails():
+    bits, states = model.simulate(Parameters(), IDEAL, model.constant(0.3), 40, 1, seed=1)
+    with pytest.raises(ValueError):
+        model.window_mean(bits[0], states[0], 0, 40)
+
+
 # A listed miss: this model reads 70.38 dB at seed 1 (single records 69.98 to
 # 71.05 dB), and about 69.9 dB from 32 records, against 69.7 +- 0.3 dB.
 @pytest.mark.xfail(strict=True, reason="listed miss: 70.38 dB from 8 records at seed 1 against 69.7 +- 0.3 dB")

@@ -2,6 +2,8 @@ model: ota1 noise in the integrating phase of int1
 * ----------------------------------------------------------------------------
 * ota1_noise.spice  ota1 output noise in its phi2 network
 * ----------------------------------------------------------------------------
+.include cells/bias.spice
+
 * The network is int1 in phi2: Cs1 from the reference to the summing node,
 * Cint1 in feedback, the CMFB's sense and sampling capacitors on the outputs
 * (its 200 fF reset-boost capacitors are left out). An ideal common-mode loop
@@ -20,14 +22,10 @@ rrefn  nrefn vrefn 100
 von    on    0     {vdd}
 voff   off   0     0
 
-* ---------------------------------------------------------- bias sink -------
-.subckt ibsink out avdd avss
-xr1    avdd  r1    avss  rppd w=0.5u l=240u b=0
-xr2    r1    gate  avss  rppd w=0.5u l=240u b=0
-xnd    gate  gate  avss  avss sg13_hv_nmos w=4u l=2u ng=1
-xno    out   gate  avss  avss sg13_hv_nmos w=4u l=2u ng=1
-.ends ibsink
-xsink  ib    avdd  0     ibsink
+* ---------------------------------------------------------- bias ------------
+* The bias cell's own VCM output goes to a node of its own, so the bench's
+* VCM source alone sets vcm. The spare outputs sink from avdd.
+xbias  vrefp vrefn vcm_bias ib    avdd  avdd  pd    pdb   avdd  0     bias
 
 * ------------------------------------------------------------- circuit ------
 xota   sump  sumn  outp  outn  cmc   vbc   ib    pd    pdb   avdd  0     ota1

@@ -2,6 +2,8 @@ model: ota1 and ota2 DC transfer with the common mode held
 * ----------------------------------------------------------------------------
 * ota_dc.spice  OTA DC transfer curves for the model
 * ----------------------------------------------------------------------------
+.include cells/bias.spice
+
 * The switched CMFB has no DC path, so an ideal common-mode loop stands for it
 * here: cmc follows the output common mode with a gain of 100, which holds
 * the outputs at 1.5 V as the CMFB does once it has settled.
@@ -12,17 +14,15 @@ rsup   vsup  avdd  1
 vpd    pd    0     0
 vpdb   pdb   0     {vdd}
 vvcm   vcm   0     1.5
+vrefp  nrefp 0     2.3
+rrefp  nrefp vrefp 100
+vrefn  nrefn 0     0.7
+rrefn  nrefn vrefn 100
 
-* ---------------------------------------------------------- bias sinks ------
-* A bench current sink stands for the bias cell: rppd into an NMOS mirror.
-.subckt ibsink out avdd avss
-xr1    avdd  r1    avss  rppd w=0.5u l=240u b=0
-xr2    r1    gate  avss  rppd w=0.5u l=240u b=0
-xnd    gate  gate  avss  avss sg13_hv_nmos w=4u l=2u ng=1
-xno    out   gate  avss  avss sg13_hv_nmos w=4u l=2u ng=1
-.ends ibsink
-xsink1 ib1   avdd  0     ibsink
-xsink2 ib2   avdd  0     ibsink
+* ---------------------------------------------------------- bias ------------
+* The bias cell's own VCM output goes to a node of its own, so the bench's
+* VCM source alone sets vcm. The spare output sinks from avdd.
+xbias  vrefp vrefn vcm_bias ib1   ib2   avdd  pd    pdb   avdd  0     bias
 
 * ------------------------------------------------------------- input --------
 vid    nid   0     0
