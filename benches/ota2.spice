@@ -132,8 +132,10 @@ ccmpn  outn  0     50f
 
 * The 1 Tohm shunts define the nodes that the switches leave floating in
 * each network, so every operating point converges without the transient
-* fallback. Against the 1 Gohm bias feeds they shift cmc by 0.1 %.
-.options rshunt=1e12
+* fallback. Against the 1 Gohm bias feeds they shift cmc by 0.1 %. At fast
+* the points of the cmc sweeps need more than the default 50 iterations
+* (itl2) to converge directly.
+.options rshunt=1e12 itl1=500 itl2=500
 
 .save all
 
