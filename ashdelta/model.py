@@ -221,6 +221,8 @@ def corrected_mean(params, terms, x, seed, window=64, sequencer=SEQUENCER, sourc
     constant input.
     """
     _, run_cycles = sequencer_counts(sequencer)
+
+    # states[k] is y1 after k + 1 phi2 phases
     first = run_cycles
     source = source or constant(x * REFERENCE)
     bits, states = simulate(params, terms, source, first + 1 + window, 1, seed)
