@@ -121,17 +121,19 @@ xbs    q     bs    dvdd  avss  lsdn
 .csparam mid={vdd/2} fs={fullscale}
 .csparam ta={t0+91n} tb={t0+period+91n}
 .csparam tc={t0+2*period+91n} td={t0+3*period+91n} tstop={t0+3*period+100n}
-.option rshunt=1e12
+.option rshunt=1e12 itl1=500 itl2=500
 
 .control
 set num_threads=1
 
 * ota1 offset
-dc vcmcb 0.5 1.1 2m
+* Both cmc sweeps run down, because a first point at 0.5 V converged only
+* through the transient fallback in one of the 20 samples.
+dc vcmcb 1.1 0.5 -2m
 meas dc cmc_coarse when v(outp)=1.5
 let lo = cmc_coarse - 3m
 let hi = cmc_coarse + 3m
-dc vcmcb $&lo $&hi 10u
+dc vcmcb $&hi $&lo -10u
 meas dc cmc_level when v(outp)=1.5
 set cmc_at = $&cmc_level
 alter vcmcb dc = $cmc_at
