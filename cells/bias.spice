@@ -10,8 +10,8 @@
 * output goes high-impedance with the 10 pF holding vcm.
 .subckt vcmbuf in fb out vn pdb avdd avss
 xbt   tail vn   avss  avss  sg13_hv_nmos w=18u  l=4u ng=9    $ nine bias units, 45 uA
-xbp   mir  in   tail  avss  sg13_hv_nmos w=160u l=0.5u ng=32 $ wide and short for gm, 1/gm about 1.5 kohm
-xbf   out  fb   tail  avss  sg13_hv_nmos w=160u l=0.5u ng=32
+xbp   mir  in   tail  avss  sg13_hv_nmos w=160u l=1u ng=32   $ wide for gm, 1/gm about 2 kohm; 1 um keeps the offset
+xbf   out  fb   tail  avss  sg13_hv_nmos w=160u l=1u ng=32   $ from drain-induced barrier lowering under 10 mV
 xbd   mir  mir  avdd  avdd  sg13_hv_pmos w=10u  l=1u ng=2    $ mirror pole well above 10 MHz
 xbo   out  mir  avdd  avdd  sg13_hv_pmos w=10u  l=1u ng=2
 xbc   mir  pdb  avdd  avdd  sg13_hv_pmos w=1u   l=0.45u ng=1 $ power-down clamp
@@ -54,13 +54,17 @@ xpp   vp  pdb  avdd  avdd  sg13_hv_pmos w=1u   l=0.45u ng=1
 * ----------------------------------------------------------------------------
 * VCM divider, about 3 uA
 * ----------------------------------------------------------------------------
-* Both ends are switched off in power-down.
+* The top is switched off in power-down and the string then rests at VREFN,
+* so that no node of it floats. The tap sits 0.6 % below the
+* middle, so that VCM lands about 10 mV under the reference midpoint with the
+* buffer's offset. The integrators' outputs settle some 35 mV above VCM, and
+* with VCM there the second integrator's common mode moves least between reset
+* and conversion.
 xvp   vtop pd   vrefp avdd  sg13_hv_pmos w=2u   l=0.45u ng=1
-xra1  vtop va   avss  rppd  w=0.5u l=240u b=0
+xra1  vtop va   avss  rppd  w=0.5u l=246u b=0
 xra2  va   vdiv avss  rppd  w=0.5u l=240u b=0
 xrb1  vdiv vb   avss  rppd  w=0.5u l=240u b=0
-xrb2  vb   vbot avss  rppd  w=0.5u l=240u b=0
-xvn   vbot pdb  vrefn avss  sg13_hv_nmos w=1u   l=0.45u ng=1
+xrb2  vb   vrefn avss rppd  w=0.5u l=234u b=0
 
 * The pair's gate-source capacitance kicks the 130 kohm midpoint with every
 * top-plate charge, and vcm follows it. 0.5 pF cuts that by four and still
