@@ -84,7 +84,7 @@ pending:
 # 1 kohm reference sources.
 CROSSING_CONFIG  := crossings/ashdelta_crossings.toml
 CROSSINGS        := slow_cold_3v6 slow_hot fast_hot_3v0 slow_bcs fast_wcs fs_cold_3v6
-CROSSING_BENCHES := ota1 ota2 ota2_range startup cmfb1 cmfb2 settle lsup comparator powerdown clkgen
+CROSSING_BENCHES := ota1 ota2 ota2_range startup cmfb1 cmfb2 settle lsup comparator powerdown clkgen vcm_buffer
 BLOCK_RUNS       := $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),build/crossings/$(b)/$(c).log))
 WAKEUP_RUNS      := $(foreach c,$(CROSSINGS),build/crossings/wakeup/$(c).log)
 REFERENCE_RUNS   := build/crossings/wakeup/tt.log build/crossings/wakeup/tt_ref_1k.log

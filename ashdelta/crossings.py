@@ -9,7 +9,7 @@ from pathlib import Path
 
 CONFIG = Path("crossings/ashdelta_crossings.toml")
 BLOCK_BENCHES = ["ota1", "ota2", "ota2_range", "cmfb1", "cmfb2", "settle", "startup", "lsup", "comparator",
-                 "clkgen", "powerdown"]
+                 "clkgen", "powerdown", "vcm_buffer"]
 BENCHES = BLOCK_BENCHES + ["wakeup"]
 
 # The wake-up at tt through 100 ohm and through 1 kohm references, each logged
@@ -18,7 +18,7 @@ REFERENCE_RUNS = [("wakeup", "tt", "tt"), ("wakeup", "tt_ref_1k", "tt")]
 REFERENCE_LIMIT = 0.002
 
 # Raw measures that the benches print on the way to their figures
-UNIT_SUFFIXES = ("_ns", "_us", "_mv", "_v", "_ua", "_na", "_mw", "_db", "_deg", "_mhz", "_fs")
+UNIT_SUFFIXES = ("_ns", "_us", "_mv", "_v", "_ua", "_na", "_mw", "_db", "_deg", "_mhz", "_fs", "_kohm")
 COUNTS = ("flips", "stopped", "sel_overlap", "cmean", "model_error")
 
 ROW_LINE = re.compile(r"^row (\S+), ([^:]+): (.*)$")

@@ -16,8 +16,9 @@ ramp: supplies ramp in either order with PD high
 .param dvdd_at = 3u
 
 * The off stacks of the clock generator float at slow, so every node gets
-* 1 Tohm to ground (at most 3.6 pA a node, counted in the figure).
-.options rshunt=1e12
+* 1 Tohm to ground (at most 3.6 pA a node, counted in the figure). KLU
+* takes a sixth off the run at the same figures.
+.options rshunt=1e12 klu
 
 * ----------------------------------------------------------------------------
 * supplies through 1 ohm

@@ -349,6 +349,26 @@ schematic unless the extracted layout is named.
      - the probe nodes are saved, and each figure is printed right after its
        own analysis
 
+   * - the whole-circuit operating point at slow fell back to a transient
+       one with the first buffer (wakeup, slow)
+     - the divider string floated between two open switches in power-down,
+       held only by the 1 Tohm node shunts, and gmin and source stepping
+       both failed on it
+     - the bottom switch is removed, so the string rests at VREFN with the
+       top switch open and draws no current; the operating point then
+       converges by dynamic gmin stepping
+   * - int2_state_at_release 10.9 mV at tt and 11.8 mV at fast with the
+       first buffer (wakeup), against 8.3 and 9.1 mV with the old divider
+     - the buffer's offset (pair at L = 0.5 um) put VCM 12 to 18 mV above
+       the reference midpoint, where the old divider had it 10 mV below.
+       The integrators settle about 35 mV above VCM, and the charge that
+       Cs2a's bottom plates carry between that level and the references'
+       common mode moves the second integrator's common mode differently in
+       reset and in conversion, by about 0.12 mV a millivolt
+     - first attempt of this issue, the pair at L = 1 um (offset 3.7 to
+       9.4 mV) and the divider tap 0.6 % below the middle, which puts VCM
+       about 10 mV under the midpoint as before
+
 9 Model, logic and flow
 =======================
 
@@ -382,3 +402,39 @@ schematic unless the extracted layout is named.
        the loop uses, so ota2's DC curve kept its range (58 to 68 dB gain)
      - the planted fault ties ota2's NMOS cascode gates to vbc, which takes
        the gain to 20 dB and the SNDR to 63 dB at tt
+
+10 Benches on the bias cell and run cost
+========================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - the ota2 bench at fast gave no figure once it ran on the bias cell
+       (nine sweep points through the transient fallback, a false crossing
+       at cmc 0.841 V and -8.05 dB)
+     - the higher bias current at fast needs more than ngspice's 50 Newton
+       iterations a DC sweep point
+     - ``.options itl1=500 itl2=500`` and both cmc sweeps run down; every
+       point then converges directly (75.7 deg)
+   * - one of the 20 offsets samples fell back to a transient operating
+       point at its first sweep point (0.5 V)
+     - the same first point as in the ota1 bench
+     - the sweeps run down with 500 iterations a point; the figures did not
+       change
+   * - a 1 kohm reference crossing of the wakeup command would have run at
+       100 ohm
+     - signoff's ``--at`` puts a parameter in the header, which the deck's own
+       default then overrides; for plain decks signoff repeats it at the end
+     - ``blocks.compose`` repeats the header's parameters before ``.end``, as
+       signoff does for decks
+   * - a wakeup run with the clock gate as a kit NOR2B cell and only the
+       sequencer's slow outputs through d_cosim stopped at 8.89 us with
+       "timestep too small" (tt), at a CLK rising edge
+     - the same convergence trap that the kit-cell sequencer met; the run
+       took as many steps a cycle as the co-simulated gate
+     - the gate stays in the co-simulation
+
