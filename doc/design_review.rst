@@ -224,3 +224,83 @@ table below gives each finding with its fix and the run that covers it.
      - ``sndr.sndr_db`` from 32 records a tone, with each term's share
        printed; the first run at slow read 69.10 dB, and every share lay
        within the 0.2 dB scatter of a difference of two averages
+
+3 Review of the signed macro
+============================
+
+The macro signed in both configurations was reviewed by reading its netlists,
+benches, layout scripts and extraction, with short runs of single blocks and
+of the model, and the plan for drawing the rest of the macro was read against
+the locks. The table below gives the findings taken up so far with their fix
+and the run that covers each. The figures come from the runs named in the
+last column, on the schematic of every block but the drawn first integrator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - X1
+     - the 2.6 kohm VCM divider drew 146 uA from the references, so the
+       user's reference impedance set full scale (corrected mean 0.3058 at
+       tt through 100 ohm)
+     - serious
+     - a 3 uA rppd divider across the references and a unity-gain buffer on
+       AVDD drive the 10 pF, both off in power-down
+     - ``wakeup.iref_ua`` (at most 15 uA, every corner),
+       ``wakeup.cmean`` within 0.002 of 0.3 at tt, ``vcm_buffer.iref_ua``
+       (at most 4 uA) and the 1 kohm reference crossing in
+       ``doc/crossings.rst``
+   * - X2
+     - the model-agreement row measured the references' load rather than
+       the model
+     - serious
+     - X1; the model's own terms are then what the row compares
+     - ``wakeup.model_error`` within 0.003 at every corner
+   * - X3
+     - the model's corrected-mean window started one cycle before the
+       transistor run's
+     - minor
+     - the model reads N_RST and N_RUN from the sequencer's RTL and opens
+       its window after N_RUN + 1 phi2 phases
+     - ``tests/test_model.py`` (a loop whose answer moves by 0.5/64 with the
+       window one cycle off, counts changed in a copy of the RTL, garbled
+       and missing counts)
+   * - X4
+     - the block benches and model decks ran on a stand-in rppd bias
+       (-15 % at fast against the bias cell)
+     - serious
+     - every block bench and model deck instantiates the bias cell and
+       takes its currents from it; in ``signoff/int1.toml`` the deck's own
+       include brings the cell in
+     - every block row at tt, slow and fast in CI
+   * - X9
+     - power-down was released only from its long-term state
+     - moderate
+     - a run with PD asserted for 0.98 us during conversion and released
+       again
+     - ``make short-pd`` into ``doc/short_powerdown.rst``
+   * - X10, Z2
+     - the whole-circuit run's cost limits drawing more, and the
+       configurations ran one after another
+     - serious
+     - the configurations run at once under time budgets; the wakeup deck
+       runs on KLU with a 5 ns largest step, the ramp deck on KLU, and the
+       model takes its comparator figures from a 4.7 us deck instead of the
+       comparator bench
+     - ``wakeup.cpu_s``, ``ci_time`` and ``ci_cpu`` printed by ``.ci/run``
+       (open in ``signoff/pending``)
+   * - Z6
+     - the VCM buffer had no output-resistance budget, and VCM must settle
+       from its power-down level within the reset count
+     - moderate
+     - the buffer's output resistance and its start from the power-down
+       operating point are project rows
+     - ``vcm_buffer.rout_kohm`` (at most 2.5 kohm), ``vcm_buffer.margin_deg``
+       (at least 45 deg with and without the switched top plates) and
+       ``vcm_buffer.settle_us`` (at most 2.08 us, so N_RST exceeds it by
+       half again), every corner

@@ -145,7 +145,14 @@ everything that failed stands in `signoff/pending`.
 | `make crossings` | runs the block benches and the wake-up at the six crossings outside CI, and the wake-up at tt with 100 ohm and 1 kohm reference sources, and writes `doc/crossings.rst` |
 | `make short-pd` | runs the wake-up at tt with PD asserted again for about 1 us during conversion, outside CI, and writes `doc/short_powerdown.rst` (about 70 minutes of CPU) |
 | `make plots` | redraws `doc/wakeup_tt.png` from the last `make` run |
-| `make test` | what CI runs: the Python tests, `signoff run` on every configuration in `signoff/`, then the pending list |
+| `make test` | what CI runs: the Python tests, `signoff run` on every configuration in `signoff/` at once, then the pending list |
+
+`make signoff` starts `signoff run` on every configuration in `signoff/` at
+the same time and prints each log whole when all have ended. Each run is
+stopped at its time budget, which then fails it: 90 minutes for
+`signoff/ashdelta.toml` and 30 minutes for `signoff/int1.toml` (30 minutes
+for any other configuration). `.ci/run` prints its wall time (`ci_time`) and
+the CPU time of all that it ran, user and system (`ci_cpu`), at its end.
 
 PD must be held high while AVDD or DVDD ramps. While DVDD is absent the PD
 level shifter keeps the analog side powered down.
