@@ -100,14 +100,20 @@ def decision_margin(time, phase, decision, threshold, start, stop):
     return min(margins)
 
 
-def drift(time, value, release, valid_at, period):
-    """Value at the reset release less its value one cycle before VALID, at the same phase.
+def drift(time, value, release, valid_at, period, cycles=WINDOW):
+    """Value at the reset release less its converting value, and the spread of that value.
 
-    The release and VALID both follow falling CLK edges, so the reference is
-    taken a whole number of periods after the release.
+    The converting value is the mean at the same phase over the cycles that
+    start one cycle before VALID, because the common mode moves with the
+    differential output from one cycle to the next. The release and VALID
+    both follow falling CLK edges, so those instants lie a whole number of
+    periods after the release.
     """
-    cycles = round((valid_at - release) / period)
-    if cycles < 2:
+    first = round((valid_at - release) / period) - 1
+    if first < 1:
         raise WaveError("VALID does not follow the reset release by two cycles or more")
-    at_release, before_valid = sample(time, value, [release, release + (cycles - 1) * period])
-    return at_release - before_valid
+    instants = release + (first + np.arange(cycles)) * period
+    if instants[-1] > time[-1]:
+        raise WaveError(f"the record ends before {cycles} converting cycles after the release")
+    converting = sample(time, value, instants)
+    return sample(time, value, [release])[0] - converting.mean(), converting.std()

@@ -72,12 +72,13 @@ def release_state(time, waves, analog, pd_at, valid_at):
     # The release comes with the falling CLK edge, so the state is read at the
     # end of the phi1 before it, clear of the switching.
     settled = release_at[0] - SETTLED_BEFORE
-    y1_error = measure.drift(time, y1cm, settled, valid_at, PERIOD)
-    y2_error = measure.drift(time, y2cm, settled, valid_at, PERIOD)
-    vcm_error = measure.drift(time, waves["vcm"], settled, valid_at, PERIOD)
+    y1_error, y1_spread = measure.drift(time, y1cm, settled, valid_at, PERIOD)
+    y2_error, y2_spread = measure.drift(time, y2cm, settled, valid_at, PERIOD)
+    vcm_error, _ = measure.drift(time, waves["vcm"], settled, valid_at, PERIOD)
     y1cm_pd, y2cm_pd = sample(time, y1cm, pd_at - 1e-9)[0], sample(time, y2cm, pd_at - 1e-9)[0]
     return [("y1_cm_error_mv", abs(y1_error) * 1e3), ("y2_cm_error_mv", abs(y2_error) * 1e3),
-            ("vcm_error_mv", abs(vcm_error) * 1e3), ("y1_cm_pd_v", y1cm_pd), ("y2_cm_pd_v", y2cm_pd)]
+            ("vcm_error_mv", abs(vcm_error) * 1e3), ("y1_cm_spread_mv", y1_spread * 1e3),
+            ("y2_cm_spread_mv", y2_spread * 1e3), ("y1_cm_pd_v", y1cm_pd), ("y2_cm_pd_v", y2cm_pd)]
 
 
 def main():

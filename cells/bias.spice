@@ -55,16 +55,12 @@ xpp   vp  pdb  avdd  avdd  sg13_hv_pmos w=1u   l=0.45u ng=1
 * VCM divider, about 3 uA
 * ----------------------------------------------------------------------------
 * The top is switched off in power-down and the string then rests at VREFN,
-* so that no node of it floats. The tap sits 0.6 % below the
-* middle, so that VCM lands about 10 mV under the reference midpoint with the
-* buffer's offset. The integrators' outputs settle some 35 mV above VCM, and
-* with VCM there the second integrator's common mode moves least between reset
-* and conversion.
+* so that no node of it floats.
 xvp   vtop pd   vrefp avdd  sg13_hv_pmos w=2u   l=0.45u ng=1
-xra1  vtop va   avss  rppd  w=0.5u l=246u b=0
+xra1  vtop va   avss  rppd  w=0.5u l=240u b=0
 xra2  va   vdiv avss  rppd  w=0.5u l=240u b=0
 xrb1  vdiv vb   avss  rppd  w=0.5u l=240u b=0
-xrb2  vb   vrefn avss rppd  w=0.5u l=234u b=0
+xrb2  vb   vrefn avss rppd  w=0.5u l=240u b=0
 
 * The pair's gate-source capacitance kicks the 130 kohm midpoint with every
 * top-plate charge, and vcm follows it. 0.5 pF cuts that by four and still

@@ -359,15 +359,23 @@ schematic unless the extracted layout is named.
        converges by dynamic gmin stepping
    * - int2_state_at_release 10.9 mV at tt and 11.8 mV at fast with the
        first buffer (wakeup), against 8.3 and 9.1 mV with the old divider
-     - the buffer's offset (pair at L = 0.5 um) put VCM 12 to 18 mV above
-       the reference midpoint, where the old divider had it 10 mV below.
-       The integrators settle about 35 mV above VCM, and the charge that
-       Cs2a's bottom plates carry between that level and the references'
-       common mode moves the second integrator's common mode differently in
-       reset and in conversion, by about 0.12 mV a millivolt
-     - first attempt of this issue, the pair at L = 1 um (offset 3.7 to
-       9.4 mV) and the divider tap 0.6 % below the middle, which puts VCM
-       about 10 mV under the midpoint as before
+     - taken at first for the buffer's offset (pair at L = 0.5 um), which put
+       VCM 12 to 18 mV above the reference midpoint where the old divider
+       had it 10 mV below
+     - the pair at L = 1 um (offset 3.7 to 9.4 mV) and the divider tap
+       0.6 % below the middle, which put VCM 9 to 12 mV under the midpoint
+       as before, left 12.4 mV at fast, so the VCM level was not the cause
+   * - the same figure read 12.4 mV at fast while the converting common
+       mode at that phase scattered by 3.6 mV rms from cycle to cycle
+     - the common mode in conversion follows the differential output (about
+       10 mV a volt, the CMFB's unequal sensing of design review X6), and
+       the row took its reference from the one cycle before VALID, which in
+       every run fell on a high draw
+     - the reference is the mean at the same phase over the 64 cycles from
+       one before VALID, and the spread is printed beside it
+       (``y1_cm_spread_mv``, ``y2_cm_spread_mv``); the same runs then read
+       4.5 to 7.8 mV for int2 and 2.5 to 4.8 mV for int1. The divider tap is
+       back in the middle, for VCM within 2.5 mV of the reference midpoint
 
 9 Model, logic and flow
 =======================

@@ -160,13 +160,33 @@ def test_decision_margin_is_negative_inside_the_phase():
     assert measure.decision_margin(time, phase, decision, 0.5, 0, 1e-6) < 0
 
 
-def test_drift_takes_the_same_phase_one_cycle_before_valid():
+def test_drift_against_the_mean_from_one_cycle_before_valid():
     period = 1e-6
-    time = np.linspace(0, 30e-6, 30001)
+    time = np.linspace(0, 100e-6, 100001)
     value = np.where(time < 5e-6, 0.0, time * 1e3)
-    # release at 5 us, VALID 16 periods later: reference at 20 us
-    assert measure.drift(time, value, 5e-6, 21e-6, period) == pytest.approx(5e-3 - 20e-3)
-    assert measure.drift(time, -value, 5e-6, 21e-6, period) == pytest.approx(20e-3 - 5e-3)
+    # release at 5 us, VALID 16 periods later: 64 references from 20 to 83 us
+    error, spread = measure.drift(time, value, 5e-6, 21e-6, period)
+    assert error == pytest.approx(5e-3 - 51.5e-3)
+    assert spread == pytest.approx(np.arange(20, 84).std() * 1e-3)
+    assert measure.drift(time, -value, 5e-6, 21e-6, period)[0] == pytest.approx(51.5e-3 - 5e-3)
+
+
+def test_drift_averages_a_common_mode_that_follows_the_signal():
+    # converting common mode 10 mV up and down on alternate cycles around
+    # 1.5 V; the release reads 1.504 V
+    period = 1e-6
+    time = np.linspace(0, 100e-6, 200001)
+    cycle = np.floor((time - 5e-6) / period + 0.5)
+    value = np.where(time < 5.25e-6, 1.504, 1.5 + np.where(cycle % 2, 0.010, -0.010))
+    error, spread = measure.drift(time, value, 5e-6, 21e-6, period)
+    assert error == pytest.approx(0.004, abs=1e-6)
+    assert spread == pytest.approx(0.010, abs=1e-6)
+
+
+def test_drift_needs_the_whole_window():
+    time = np.linspace(0, 60e-6, 6001)
+    with pytest.raises(WaveError):
+        measure.drift(time, time, 5e-6, 21e-6, 1e-6)
 
 
 def test_drift_needs_valid_after_release():

@@ -67,8 +67,9 @@ def test_figures_of_the_second_release(tmp_path):
     assert figures["cmean"] == pytest.approx(X, abs=1e-6)
     assert figures["cpu_s"] == 4100.0
 
-    # read 5 ns before the second release and 15 periods later
-    left = 1 - np.exp(-(15 * PERIOD - 5e-9) / SETTLING)
+    # read 5 ns before the second release against the mean of the 64 cycles
+    # that start 15 periods later
+    left = 1 - np.exp(-(np.arange(15, 15 + 64) * PERIOD - 5e-9) / SETTLING).mean()
     assert figures["y1_cm_error_mv"] == pytest.approx(4.0 * left, abs=0.01)
     assert figures["y2_cm_error_mv"] == pytest.approx(7.0 * left, abs=0.01)
     assert figures["vcm_error_mv"] == pytest.approx(0.5 * left, abs=0.005)

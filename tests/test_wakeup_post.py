@@ -74,14 +74,17 @@ def test_figures_of_a_known_record(tmp_path):
 def test_state_at_reset_release(tmp_path):
     dvdd, avdd = record(tmp_path)
     figures = dict(wakeup_post.figures(tmp_path, dvdd, avdd))
-    # read 5 ns before the release and 15 periods later, one before VALID
-    left = 1 - np.exp(-(15 * PERIOD - 5e-9) / (10 * PERIOD))
+    # read 5 ns before the release against the mean of the 64 cycles that
+    # start 15 periods later, one before VALID
+    later = np.arange(15, 15 + 64) * PERIOD - 5e-9
+    left = 1 - np.exp(-later / (10 * PERIOD)).mean()
     assert figures["y1_cm_error_mv"] == pytest.approx(4 * left, abs=0.01)
     assert figures["y2_cm_error_mv"] == pytest.approx(7 * left, abs=0.01)
     assert figures["vcm_error_mv"] == pytest.approx(0.5 * left, abs=0.005)
     assert figures["y1_cm_pd_v"] == pytest.approx(1.504, abs=1e-6)
     assert figures["y2_cm_pd_v"] == pytest.approx(1.493, abs=1e-6)
     assert figures["pd_shifted_min_v"] == pytest.approx(avdd - 0.2)
+    assert figures["y2_cm_spread_mv"] == pytest.approx(7 * np.exp(-later / (10 * PERIOD)).std(), abs=0.01)
 
 
 def test_reset_never_released_fails(tmp_path):
