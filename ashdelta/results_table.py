@@ -18,6 +18,11 @@ ROWS = [
     ("corrected_mean", "corrected mean at x = 0.3, untrimmed", "0.28 to 0.32", 4, WHOLE, "wakeup"),
     ("model_agreement", "model's corrected mean less the transistors'", "within 0.01", 4,
      "model and " + WHOLE, "wakeup"),
+    ("corrected_mean_typical", "corrected mean at x = 0.3 at tt", "0.298 to 0.302 (own)", 4, WHOLE, "wakeup"),
+    ("model_error", "model's corrected mean less the transistors'", "within 0.003 (own)", 4,
+     "model and " + WHOLE, "wakeup"),
+    ("reference_current", "average current from VREFP while converting", "at most 15 uA (own)", 2, WHOLE,
+     "wakeup"),
     ("sndr", "SNDR, -6 dBFS, lowest of 1, 5 and 13 kHz", "at least 68 dB (74 dB stretch)", 2,
      "model, block parameters of the corner", "sndr"),
     ("ota1_gain", "ota1 DC gain", "at least 60 dB", 1, "extracted", "ota1"),
@@ -44,6 +49,14 @@ ROWS = [
     ("int2_state_at_release", "int2 common mode at release against conversion", "at most 10 mV (own)", 1,
      WHOLE, "wakeup"),
     ("vcm_at_release", "VCM at release against conversion", "at most 1 mV (own)", 2, WHOLE, "wakeup"),
+    ("vcm_buffer_rout", "VCM buffer DC output resistance", "at most 2.5 kohm (own)", 2, "schematic",
+     "vcm_buffer"),
+    ("vcm_buffer_margin", "VCM buffer loop phase margin into 10 pF", "at least 45 deg (own)", 1, "schematic",
+     "vcm_buffer"),
+    ("vcm_buffer_settle", "VCM within 0.5 mV after PD release", "at most 2.08 us (own)", 2, "schematic",
+     "vcm_buffer"),
+    ("vcm_divider_current", "VCM divider current from VREFP", "at most 4 uA (own)", 2, "schematic",
+     "vcm_buffer"),
     ("lsup_delay", "level shifter delay, worst of four supply pairs", "at most 10 ns (own)", 2, "schematic",
      "lsup"),
     ("lsup_duty", "CLK duty distortion in the shifter", "at most 2 ns (own)", 2, "schematic", "lsup"),
@@ -85,7 +98,7 @@ def cell(values, row, corner, digits):
 
 LOW_IS_WORSE = {"ota1_gain", "ota1_phase_margin", "ota2_phase_margin", "ota2_range", "bias_current", "sndr",
                 "phase_width", "decision_before_feedback", "flow_slack_slow", "flow_slack_fast",
-                "flow_clk_fanout", "corrected_mean"}
+                "flow_clk_fanout", "corrected_mean", "vcm_buffer_margin"}
 
 
 def rst(values, run):
