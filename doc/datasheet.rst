@@ -64,7 +64,7 @@ and BS maps to d = +1 when high and -1 when low.
 -----------
 
 PD high holds every bias gate at its rail, opens the bias start-up and the
-VCM divider, stops the phases, clears the comparator's latch and resets the
+VCM divider's top switch, turns the VCM buffer off, stops the phases, clears the comparator's latch and resets the
 sequencer. CLK may keep running in power-down, and it drives one gate only.
 After PD falls, the events follow in the order below. Cycle 1 begins at the
 first rising CLK edge after PD falls.
@@ -72,7 +72,7 @@ first rising CLK edge after PD falls.
 ======  ==============================================================
 cycle   event
 ======  ==============================================================
-0       PD falls, the bias starts without a clock (0.2 us)
+0       PD falls, the bias starts without a clock (0.4 us)
 2.5     enable rises on a falling CLK edge and the phases start; the
         integrators are held in reset (Cint shorted)
 18.5    reset released (N_RST = 16)
@@ -82,10 +82,14 @@ cycle   event
 In power-down the integrator outputs drift to a level set by leakage (about
 0.06 V at slow and 3.4 V at fast). While the integrators are in reset, each
 CMFB refreshes a 200 fF capacitor a side besides its 50 fF one, so that its
-charge reaches the converting value within the reset window, and the VCM
-divider's low resistance keeps VCM within a millivolt of its converting
-value. At release each integrator's output common mode is within 9.1 mV of
-its converting value, and VCM within 0.44 mV of its own, at every corner.
+charge reaches the converting value within the reset window. The VCM
+buffer settles within 0.95 us of PD falling and holds VCM through the change
+of load between reset and conversion with an output resistance of at most
+2.1 kohm. At release each integrator's output common mode is within 7.5 mV
+of its converting value (the mean at the same phase over the 64 cycles from
+one before VALID), and VCM within 0.19 mV of its own, at every corner. In
+conversion the integrators' common mode moves with their differential output
+by 2.7 to 3.8 mV rms from cycle to cycle.
 
 3.3 Corrected mean
 ------------------
@@ -106,11 +110,23 @@ level shifter keeps the analog side powered down. VREFP, VREFN, VINP and VINN
 must not rise above AVDD while it ramps, because the VCM divider's PMOS switch
 would forward-bias its well.
 
-While the macro converts, the VCM divider draws 146 uA DC from VREFP into
-VREFN besides the sampling charge. It lowers the full scale seen at the pins
-by the drop across the references' source impedances, about 1.7 % for the
-100 ohm sources of the benches, which the corrected mean reads as a gain
-error. A source impedance under 10 ohm keeps it below 0.2 %.
+VCM is buffered from a 3 uA divider across the references, so the reference
+inputs carry the sampling charge and that divider current only. The table
+below gives the reference input current while converting.
+
+===============================  ===================  =========================
+quantity                         value                source
+===============================  ===================  =========================
+average current into VREFP       6.5 uA               wakeup bench, x = 0.3
+DC current of the VCM divider    3.0, 3.2 and 3.5 uA  vcm_buffer bench, slow,
+                                                      tt and fast
+===============================  ===================  =========================
+
+The sampling charge settles through a source impedance of a few kilohms
+within each phase, so only the divider's DC current drops across the
+references' source impedances. It lowers the full scale by 2 R I / 1.6 V for
+a source impedance R on each reference, so at most 220 ohm on each reference
+keeps that gain error within 0.1 % at every corner.
 
 4 Characteristics
 =================
@@ -211,8 +227,8 @@ topology and its current at tt from its own bench (schematic).
      - NMOS preamplifier (gain about 4), StrongARM latch on phi1, NOR SR latch cleared by PD
      - 43 uA
    * - bias
-     - beta multiplier with rppd (5 uA a branch), three 10 uA sinks, start-up off in PD, rppd VCM divider across the references switched at both ends, 10 pF decoupling
-     - 42 uA from AVDD, 146 uA from the references through the VCM divider
+     - beta multiplier with rppd (5 uA a branch), three 10 uA sinks, start-up off in PD; a 3 uA rppd divider across the references, off at its top in PD, and a unity-gain buffer (NMOS pair 160/1 um, 45 uA) driving the 10 pF VCM capacitor, off in PD
+     - 88 uA from AVDD, 3.2 uA from VREFP into the divider
    * - clkgen
      - enable retimed on both clock edges, NOR3 non-overlap gates, delayed phases, two-stage drivers
      - dynamic

@@ -439,6 +439,18 @@ schematic unless the extracted layout is named.
        default then overrides; for plain decks signoff repeats it at the end
      - ``blocks.compose`` repeats the header's parameters before ``.end``, as
        signoff does for decks
+   * - the wakeup run took 3462 s of analysis at tt (83,587 time points,
+       baseline of this issue with other runs sharing the cores)
+     - 840 points a clock cycle while converting, and nine tenths of them
+       within 10 ns after a CLK edge, where phi2 falls (2.4 ns after the CLK
+       rising edge), phi2d falls (3.9 ns), phi1 rises (7.1 ns), the
+       comparator decides (7.7 ns) and BS follows (9.2 ns), at steps of 15
+       to 20 ps; the rest of each phase ran at the 2 ns largest step
+     - KLU in place of the default solver (3053 s, same 83,579 points) and a
+       5 ns largest step (3305 s, 79,334 points), each alone against the
+       same baseline on the same loaded machine, with the corrected mean
+       unchanged at 0.305828; both are taken. The steps around the edges
+       are set by the step control, whose route is closed (section 4)
    * - a wakeup run with the clock gate as a kit NOR2B cell and only the
        sequencer's slow outputs through d_cosim stopped at 8.89 us with
        "timestep too small" (tt), at a CLK rising edge
