@@ -64,10 +64,10 @@ and BS maps to d = +1 when high and -1 when low.
 -----------
 
 PD high holds every bias gate at its rail, opens the bias start-up and the
-VCM divider's top switch, turns the VCM buffer off, stops the phases, clears the comparator's latch and resets the
-sequencer. CLK may keep running in power-down, and it drives one gate only.
-After PD falls, the events follow in the order below. Cycle 1 begins at the
-first rising CLK edge after PD falls.
+VCM divider's top switch, turns the VCM buffer off, stops the phases, clears
+the comparator's latch and resets the sequencer. CLK may keep running in
+power-down, and it drives one gate only. After PD falls, the events follow in
+the order below. Cycle 1 begins at the first rising CLK edge after PD falls.
 
 ======  ==============================================================
 cycle   event
@@ -132,7 +132,9 @@ keeps that gain error within 0.1 % at every corner.
 =================
 
 The figures below are from one run of ``.ci/run`` with an empty HOME on a
-clean clone of commit f4356f7. The first integrator is simulated from its
+clean clone of commit c521954, with the power-down current from ``signoff
+sim`` on the same commit after it, because the powerdown bench did not finish
+within its budget on the shared machine in that run. The first integrator is simulated from its
 extracted layout (Magic's extraction with its fingers merged again) wherever
 a bench holds it, and every other block from its schematic with junction
 areas and estimated wire loads. The wake-up figures are from the whole
@@ -145,24 +147,25 @@ one corner only are blank at the others, and "own" marks the project's rows.
 .. include:: results.rst
 
 The drawn first integrator alone (``signoff run signoff/int1.toml``) passes
-DRC and LVS and settles to 0.1 % in 28.7 ns at tt, 36.1 ns at slow and 24.0 ns
-at fast on Magic's own extraction with
-one MOS a finger.
+DRC and LVS and settles to 0.1 % in 28.2 ns at tt, 36.8 ns at slow and 21.6 ns
+at fast on Magic's own extraction with one MOS a finger.
 
 .. figure:: wakeup_tt.png
 
    Wake-up at tt with x = 0.3 (extracted int1, rest schematic, wakeup bench
    of the same CI run, drawn by ``ashdelta/plots.py``).
 
-Both configurations end in SIGNOFF PASS in that run, and the four planted
-faults are caught (a bias start-up slip by ``bias_current``, ota2's cascode
-bias by ``sndr``, a synchronous PD in the sequencer by ``logic_bench`` and a
-Cs1 unit with its plates exchanged by LVS). The stretch SNDR row (74 dB) lies
-above the ideal loop (about 69.3 dB at 13 kHz) and stays unmet at 69.08 dB.
-The project's own open items stand in ``signoff/pending``: the wake-up
-run's CPU time and CI's run time, the rppd delays of clkgen, one operating
-point each of the ota1 and ota2 benches that converges only by the transient
-fallback, and one crossing run without a figure.
+In that run ``signoff/int1.toml`` ends in SIGNOFF PASS, and
+``signoff/ashdelta.toml`` meets every row but the power-down current, which
+timed out, and catches the four planted faults (a bias start-up slip by
+``bias_current``, ota2's cascode bias by ``sndr``, a synchronous PD in the
+sequencer by ``logic_bench`` and a Cs1 unit with its plates exchanged by
+LVS). The stretch SNDR row (74 dB) lies above the ideal loop (about 69.3 dB
+at 13 kHz) and stays unmet at 69.11 dB. The project's own open items stand in
+``signoff/pending``: the wake-up run's CPU time and CI's CPU time, the rppd
+delays of clkgen, one operating point of the ota2 bench that converges only
+by the transient fallback, and the crossing runs that stopped or were not
+made.
 
 5 Dynamic performance
 =====================
@@ -387,11 +390,13 @@ Only the first integrator is drawn; every other block is simulated from its
 schematic with estimated wire loads. Antenna and density rules are not run on
 the drawn cells, and mismatch is simulated at tt only, for the ota1 and
 comparator offsets. The model leaves out charge injection, the references'
-source impedance (so its corrected mean is about 0.006 below the
-transistors'), ota2's and the comparator's noise, the CMFB's dynamics, the
-summing nodes' parasitic capacitance and mismatch. Its ota1 noise is an
+source impedance, ota2's and the comparator's noise, the CMFB's dynamics, the
+summing nodes' parasitic capacitance and mismatch, and its corrected mean
+lies within 0.0007 of the transistors' at every corner. Its ota1 noise is an
 estimate from .noise, and its jitter a budget figure. The model test of the
 ideal loop reads 70.38 dB from 8 records against 69.7 +- 0.3 dB and is kept
-as a listed miss. The crossings of ``doc/crossings.rst`` were run before the
-VCM divider was lowered to a tenth of its resistance. The wake-up run's CPU
-time is above its budget (``wakeup_cpu`` in ``signoff/pending``).
+as a listed miss. The integrators' common mode in conversion follows their
+differential output by about 10 mV a volt, through the CMFB's unequal
+sensing of the two outputs in the drawn cells. The wake-up run's CPU time and
+CI's CPU time are above their budgets (``wakeup_cpu`` and ``ci_cpu`` in
+``signoff/pending``).
