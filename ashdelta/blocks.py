@@ -261,7 +261,9 @@ def corner_parameters(folder, header=None, netlist=None, temp=None, jobs=4):
         "comparator": compose("benches/model/comparator.spice", header, netlist, LISTED),
     }
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {name: pool.submit(run_deck, name, text, folder) for name, text in decks.items()}
+        # Beside a whole-circuit run on a shared machine the settle deck
+        # took more than 20 minutes of wall time, so these get 45.
+        futures = {name: pool.submit(run_deck, name, text, folder, 45) for name, text in decks.items()}
         logs = {name: future.result() for name, future in futures.items()}
 
     farads = {size: printed(logs["caps"], f"c{index}") for index, size in enumerate(geometries)}

@@ -457,4 +457,17 @@ schematic unless the extracted layout is named.
      - the same convergence trap that the kit-cell sequencer met; the run
        took as many steps a cycle as the co-simulated gate
      - the gate stays in the co-simulation
+   * - the wake-up crossings at tt through 100 ohm and 1 kohm gave no figure
+       (make crossings, machine shared with nine whole-circuit runs)
+     - the model's settle deck beside the whole-circuit deck passed the
+       20-minute time-out of the block runs; the whole-circuit decks
+       themselves ran through
+     - the model's block decks get 45 minutes; the two records were read
+       with ``python3 -m ashdelta.wakeup_post`` in their run folders
+       (corrected mean 0.300266 and 0.301374)
+   * - the startup crossing at ss, 3.0 V, -40 C with bcs passives stopped
+       with "timestep too small" on avdd at 30.0 us
+     - PD is asserted again there with a 1 ns edge while the VCM buffer
+       runs, and its power-down clamps switch against the running tail
+     - open (``crossings_startup_slow_bcs`` in ``signoff/pending``)
 

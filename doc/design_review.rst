@@ -251,10 +251,13 @@ last column, on the schematic of every block but the drawn first integrator.
      - serious
      - a 3 uA rppd divider across the references and a unity-gain buffer on
        AVDD drive the 10 pF, both off in power-down
-     - ``wakeup.iref_ua`` (at most 15 uA, every corner),
-       ``wakeup.cmean`` within 0.002 of 0.3 at tt, ``vcm_buffer.iref_ua``
-       (at most 4 uA) and the 1 kohm reference crossing in
-       ``doc/crossings.rst``
+     - ``wakeup.iref_ua`` (at most 15 uA, every corner; 6.51 to 6.55 uA),
+       ``wakeup.cmean`` within 0.002 of 0.3 at tt (0.3003),
+       ``vcm_buffer.iref_ua`` (at most 4 uA) and the wake-up at tt with both
+       references through 1 kohm: corrected mean 0.301374 against 0.300266
+       through 100 ohm, 0.0011 apart against 0.002, read with
+       ``ashdelta.wakeup_post`` from the records of ``make crossings``,
+       whose model decks timed out (design notes section 10)
    * - X2
      - the model-agreement row measured the references' load rather than
        the model
