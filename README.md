@@ -131,9 +131,11 @@ schematic blocks.
 
 ![int1 layout](doc/int1_layout.png)
 
-The crossings outside CI (`make crossings`) are tabled in `doc/crossings.rst`;
-they were run before the VCM divider was lowered to a tenth of its
-resistance.
+The crossings outside CI (`make crossings`) are tabled in `doc/crossings.rst`,
+which names the runs that failed or were not made on the present circuit.
+With both references driven through 1 kohm the corrected mean at tt moves
+from 0.300266 to 0.301374, within the 0.002 allowed. The short power-down run
+(`make short-pd`) is in `doc/short_powerdown.rst`.
 
 ## 3 Use
 
