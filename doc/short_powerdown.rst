@@ -31,8 +31,28 @@ drawn first integrator from its extraction.
 2 Results
 =========
 
-No figures are available, because the run has not been made yet.
+The figures of the run are given below. A figure that a wake-up row holds is
+judged against that row's limit, taken here after the second release.
 
-This page was written by ``python3 -m ashdelta.short_pd_doc
-build/short_pd/tt.log doc/short_powerdown.rst`` from
-``build/short_pd/tt.log``.
+===================================================================  =======  ======================  =============================  =============
+figure                                                               value    row                     limit                          verdict
+===================================================================  =======  ======================  =============================  =============
+valid time after the first release, us                               6.5318   valid_time              at most 20                     met
+valid time after the first release, us                               6.5318   valid_time_stretch      at most 10                     met (stretch)
+VALID falling after PD rises, ns                                     0.44641
+PD high during conversion, us                                        0.97656
+valid time after the second release, us                              6.5318   valid_time              at most 20                     met
+valid time after the second release, us                              6.5318   valid_time_stretch      at most 10                     met (stretch)
+first integrator common mode at the second reset release, mV         3.4728   int1_state_at_release   at most 10                     met
+second integrator common mode at the second reset release, mV        6.528    int2_state_at_release   at most 10                     met
+VCM at the second reset release, mV                                  0.16706  vcm_at_release          at most 1                      met
+first integrator common mode at the end of the short power-down, V   1.131
+second integrator common mode at the end of the short power-down, V  1.1932
+corrected mean after the second VALID                                0.30027  corrected_mean_typical  at least 0.298, at most 0.302  met
+corrected mean after the second VALID                                0.30027  corrected_mean_tt       at least 0.28, at most 0.32    met
+corrected mean after the second VALID                                0.30027  corrected_mean          at least 0.28, at most 0.32    met
+bitstream mean over the same window                                  0.3125
+CPU time of the run, s                                               4701.2
+===================================================================  =======  ======================  =============================  =============
+
+This page was written by ``make short-pd`` from ``build/short_pd/tt.log``.
