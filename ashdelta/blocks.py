@@ -5,6 +5,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -77,6 +78,15 @@ def compose(deck, header, netlist, listed, save=(), control=(), paths=None):
     ending = max((i for i, line in enumerate(text) if line.strip().lower() == ".end"), default=len(text))
     text = text[:ending] + parameters + text[ending:]
     return "\n".join(text) + "\n"
+
+
+def run_command(main, label, errors):
+    """Exit status of a bench command's main, with its expected errors as one line each."""
+    try:
+        return main()
+    except errors as error:
+        print(f"error: {label}: {error}", file=sys.stderr)
+        return 1
 
 
 def run_deck(name, text, folder, minutes=20):

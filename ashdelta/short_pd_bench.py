@@ -73,8 +73,5 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (blocks.BlockError, WaveError, KeyError, ValueError, OSError) as error:
-        print(f"error: short power-down bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    errors = (blocks.BlockError, WaveError, KeyError, ValueError, OSError)
+    sys.exit(blocks.run_command(main, "short power-down bench", errors))

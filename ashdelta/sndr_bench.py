@@ -90,8 +90,5 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (blocks.BlockError, spectrum.SpectrumError, KeyError, ValueError) as error:
-        print(f"error: sndr bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    errors = (blocks.BlockError, spectrum.SpectrumError, KeyError, ValueError)
+    sys.exit(blocks.run_command(main, "sndr bench", errors))

@@ -49,8 +49,5 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (blocks.BlockError, WaveError, KeyError, ValueError, OSError) as error:
-        print(f"error: wakeup bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    errors = (blocks.BlockError, WaveError, KeyError, ValueError, OSError)
+    sys.exit(blocks.run_command(main, "wakeup bench", errors))
