@@ -470,4 +470,14 @@ schematic unless the extracted layout is named.
      - PD is asserted again there with a 1 ns edge while the VCM buffer
        runs, and its power-down clamps switch against the running tail
      - open (``crossings_startup_slow_bcs`` in ``signoff/pending``)
+   * - the powerdown bench gave no figure at any corner in a CI run on a
+       machine shared with nine whole-circuit runs
+     - its 10-minute bench budget ran out before ngspice finished; alone it
+       takes about 4 minutes a corner
+     - 30 minutes; ``signoff sim`` of the bench right after met the row at
+       every corner
+   * - ``.ci/run`` printed no CPU total and exited 2 after the tests
+     - the awk script took ``system``, a builtin function's name, as a
+       variable
+     - the variable is ``kernel``; checked on that run's ``times`` file
 
