@@ -100,20 +100,47 @@ def decision_margin(time, phase, decision, threshold, start, stop):
     return min(margins)
 
 
-def drift(time, value, release, valid_at, period, cycles=WINDOW):
-    """Value at the reset release less its converting value, and the spread of that value.
+def converting(time, value, instant, valid_at, period, cycles=WINDOW):
+    """Samples at instant + k periods over the cycles that follow VALID.
 
-    The converting value is the mean at the same phase over the cycles that
-    start one cycle before VALID, because the common mode moves with the
-    differential output from one cycle to the next. The release and VALID
-    both follow falling CLK edges, so those instants lie a whole number of
-    periods after the release.
+    The instant and VALID both follow falling CLK edges, so the samples fall
+    at the same phase of every cycle. The first is the first one after VALID,
+    whatever the number of cycles between the two.
     """
-    first = round((valid_at - release) / period) - 1
-    if first < 1:
-        raise WaveError("VALID does not follow the reset release by two cycles or more")
-    instants = release + (first + np.arange(cycles)) * period
+    if valid_at < instant:
+        raise WaveError("VALID comes before the instant it is compared with")
+    first = int(np.floor((valid_at - instant) / period)) + 1
+    instants = instant + (first + np.arange(cycles)) * period
     if instants[-1] > time[-1]:
-        raise WaveError(f"the record ends before {cycles} converting cycles after the release")
-    converting = sample(time, value, instants)
-    return sample(time, value, [release])[0] - converting.mean(), converting.std()
+        raise WaveError(f"the record ends before {cycles} converting cycles after VALID")
+    return sample(time, value, instants)
+
+
+def drift(time, value, release, valid_at, period, cycles=WINDOW):
+    """Value at the reset release less its converting value, the spread and the converting value.
+
+    The converting value is the mean at the same phase over the cycles after
+    VALID, because the common mode moves with the differential output from
+    one cycle to the next.
+    """
+    later = converting(time, value, release, valid_at, period, cycles)
+    return sample(time, value, [release])[0] - later.mean(), later.std(), later.mean()
+
+
+def reset_cycles(time, value, release, first_phase, period, tolerance=1e-3):
+    """Reset cycles after which value stays within tolerance of its value at the release.
+
+    value is read at release - k periods, the same phase of every reset cycle
+    that ends after first_phase, and cycle 1 is the earliest of them. The
+    value at the release is the reference, because the common mode in reset
+    settles a few millivolts from its converting mean, which the state at
+    release holds on its own. A value still moving at the release reads as
+    the last reset cycle.
+    """
+    count = int(np.floor((release - first_phase) / period)) + 1
+    if count < 1:
+        raise WaveError("no reset cycle between the first phase and the release")
+    instants = release - period * np.arange(count - 1, -1, -1)
+    values = sample(time, value, instants)
+    outside = np.nonzero(np.abs(values - values[-1]) > tolerance)[0]
+    return 1 if outside.size == 0 else int(outside[-1]) + 2

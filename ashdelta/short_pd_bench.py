@@ -2,7 +2,6 @@
 # short_pd_bench.py  power-down asserted for 1 us during conversion
 # ----------------------------------------------------------------------------
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -10,27 +9,16 @@ from . import blocks, short_pd_post, wakeup_bench
 from .waves import WaveError
 
 TITLE = "short_pd: power-down asserted for about 1 us during conversion, whole circuit"
-PERIOD = 195.3125e-9
 
-# The second release comes a whole number of cycles after the first, so the
-# second VALID follows its release at the same clock phase and the two valid
-# times can be compared directly.
-ASSERTED_AFTER = 39
-RELEASED_AFTER = 44
+# PD is asserted again five cycles after VALID and released five cycles
+# later, a whole number of cycles after the first release, so the second
+# VALID follows its release at the same clock phase and the two valid times
+# can be compared directly.
+ASSERTED_AFTER_VALID = 5
+ASSERTED_FOR = 5
 
 PD_SOURCE = ("vpd pd_src 0 pwl(0 {dvdd} {release} {dvdd} {release + 1n} 0 "
              "{pd_again} 0 {pd_again + 1n} {dvdd} {pd_back} {dvdd} {pd_back + 1n} 0)")
-PD_TIMES = [f".param pd_again = {{release + {ASSERTED_AFTER} * period}}",
-            f".param pd_back = {{release + {RELEASED_AFTER} * period}}"]
-
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-def spice_number(text):
-    found = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*", text.lower())
-    if not found:
-        raise blocks.BlockError(f"'{text}' is not a number")
-    return float(found.group(1)) * SUFFIXES.get(found.group(2), 1.0)
 
 
 def only_line(lines, first_word):
@@ -42,21 +30,15 @@ def only_line(lines, first_word):
 
 def compose(folder, header, netlist):
     """The wake-up deck with the second power-down and a run longer by the cycles between releases."""
-    lines = wakeup_bench.compose(folder, header, netlist).splitlines()
+    asserted = wakeup_bench.to_valid() + ASSERTED_AFTER_VALID
+    released = asserted + ASSERTED_FOR
+    lines = wakeup_bench.compose(folder, header, netlist, later_cycles=released).splitlines()
     lines[0] = TITLE
 
     # second PD pulse
     source = only_line(lines, "vpd")
-    lines[source:source + 1] = [*PD_TIMES, PD_SOURCE]
-
-    # run on until 65 cycles after the second VALID
-    run = only_line(lines, "tran")
-    words = lines[run].split()
-    if len(words) < 3:
-        raise blocks.BlockError(f"no stop time in '{lines[run]}'")
-    stop = spice_number(words[2]) + RELEASED_AFTER * PERIOD
-    words[2] = f"{stop * 1e6:.4f}u"
-    lines[run] = " ".join(words)
+    lines[source:source + 1] = [f".param pd_again = {{release + {asserted} * period}}",
+                                f".param pd_back = {{release + {released} * period}}", PD_SOURCE]
     return "\n".join(lines) + "\n"
 
 

@@ -10,7 +10,8 @@ import numpy as np
 from . import measure, wakeup_post
 from .waves import WaveError, crossings, read_wrdata
 
-COLUMNS = ["pd", "valid", "clk", "bs", "y1p", "y1n", "y2p", "y2n", "vcm", "rst", "refp_src", "refn_src"]
+COLUMNS = ["pd", "valid", "clk", "bs", "y1p", "y1n", "y2p", "y2n", "vcm", "rst", "enable", "phi2",
+           "refp_src", "refn_src"]
 
 
 def second_power_down(time, pd, valid, threshold, first_valid_at):
@@ -58,7 +59,8 @@ def figures(folder, dvdd, avdd):
 
     return [("first_valid_us", first_s * 1e6), ("pd_length_us", (released_at - asserted_at) * 1e6),
             ("valid_fall_ns", (fall_at - asserted_at) * 1e9), ("valid_us", valid_s * 1e6),
-            *wakeup_post.release_state(time, waves, analog, released_at, valid_at),
+            *wakeup_post.release_state(time, waves, analog, released_at,
+                                       wakeup_post.first_phase(time, waves, digital, analog, released_at), valid_at),
             ("cmean", cmean), ("bit_mean", bit_mean), ("cpu_s", wakeup_post.cpu_seconds(folder / "run.log"))]
 
 

@@ -16,12 +16,28 @@ INPUT = 0.3
 SEED = 1
 
 
-def compose(folder, header, netlist):
-    """The whole-circuit deck of one corner, with the run's own sequencer image."""
+def to_valid(later_cycles=0, sequencer=model.SEQUENCER):
+    """Clock cycles from the release to VALID's falling CLK edge, plus later_cycles."""
+    reset_cycles, run_cycles = model.sequencer_counts(sequencer)
+    return 2 + reset_cycles + run_cycles + later_cycles
+
+
+def compose(folder, header, netlist, later_cycles=0):
+    """The whole-circuit deck of one corner, with the run's own sequencer image.
+
+    The run lasts until 65 cycles after the VALID that comes later_cycles
+    after the first.
+    """
     # The run gets its own copy of the sequencer image, which d_cosim loads.
     image = Path(folder) / "wake_seq.vvp"
     shutil.copyfile(blocks.ROOT / IMAGE, image)
-    return blocks.compose(DECK, header, netlist, blocks.LISTED, paths={f"$ROOT/{IMAGE}": image})
+    deck = blocks.compose(DECK, header, netlist, blocks.LISTED, paths={f"$ROOT/{IMAGE}": image})
+
+    # ngspice keeps the last value of a parameter, so this overrides the deck's own.
+    lines = deck.splitlines()
+    ending = max(i for i, line in enumerate(lines) if line.strip().lower() == ".end")
+    lines.insert(ending, f".param to_valid = {to_valid(later_cycles)}")
+    return "\n".join(lines) + "\n"
 
 
 def main():

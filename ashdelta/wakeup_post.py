@@ -6,6 +6,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import measure
 from .waves import WaveError, read_wrdata, sample
 
@@ -17,12 +19,36 @@ PERIOD = 1 / 5.12e6
 SETTLED_BEFORE = 5e-9
 
 
+# rusage lines of the run's log, and the figure that each gives
+USAGE = [("time_points", "Accepted timepoints"), ("rejected_points", "Rejected timepoints"),
+         ("iterations", "Transient iterations"), ("cpu_s", "Total analysis time (seconds)")]
+
+
+def usage_line(log, text, label):
+    """The number of the last line 'label = number' of a log."""
+    found = re.findall(rf"^{re.escape(label)} = ([0-9.eE+-]+)\s*$", text, flags=re.MULTILINE)
+    if not found:
+        raise WaveError(f"{log}: no line '{label} = '")
+    return float(found[-1])
+
+
+def run_usage(log):
+    """ngspice's time point and iteration counts and analysis time from the run's log."""
+    text = log.read_text()
+    return [(name, usage_line(log, text, label)) for name, label in USAGE]
+
+
 def cpu_seconds(log):
     """ngspice's own analysis time from the run's log."""
-    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log.read_text())
-    if not found:
-        raise WaveError(f"{log}: no analysis time")
-    return float(found[-1])
+    return usage_line(log, log.read_text(), "Total analysis time (seconds)")
+
+
+def points_per_cycle(time, valid_at):
+    """Accepted time points a clock cycle from VALID to the end of the record."""
+    cycles = (time[-1] - valid_at) / PERIOD
+    if cycles < 1:
+        raise WaveError("the record ends less than a cycle after VALID")
+    return np.count_nonzero(time > valid_at) / cycles
 
 
 def figures(folder, dvdd, avdd):
@@ -54,12 +80,30 @@ def figures(folder, dvdd, avdd):
 
     return [("valid_us", valid_s * 1e6), ("cmean", cmean), ("bit_mean", bit_mean), ("active_mw", power * 1e3),
             ("iref_ua", reference_current * 1e6), ("min_phase_ns", narrowest * 1e9), ("q_after_phi2d_ns", margin * 1e9),
-            *release_state(time, waves, analog, pd_at, valid_at),
-            ("pd_shifted_min_v", pd_low), ("cpu_s", cpu_seconds(folder / "run.log"))]
+            *release_state(time, waves, analog, pd_at, first_phase(time, waves, digital, analog, pd_at), valid_at),
+            ("pd_shifted_min_v", pd_low), *run_usage(folder / "run.log"),
+            ("points_per_cycle", points_per_cycle(time, valid_at))]
 
 
-def release_state(time, waves, analog, pd_at, valid_at):
-    """Integrator and VCM state at the first reset release after pd_at, and before pd_at."""
+def first_phase(time, waves, digital, analog, after):
+    """The first rise of phi2 after the first rise of the enable after the given time."""
+    enable_at = measure.crossings(time, waves["enable"], digital, rising=True)
+    enable_at = enable_at[enable_at > after]
+    if enable_at.size == 0:
+        raise WaveError("enable never rises")
+    phase_at = measure.crossings(time, waves["phi2"], analog, rising=True)
+    phase_at = phase_at[phase_at > enable_at[0]]
+    if phase_at.size == 0:
+        raise WaveError("no phase follows the enable")
+    return phase_at[0]
+
+
+def release_state(time, waves, analog, pd_at, phases_from, valid_at):
+    """Integrator and VCM state at the first reset release after pd_at, and before pd_at.
+
+    Each integrator's common mode is also counted in reset cycles: those after
+    which it stays within 1 mV of its value at the release.
+    """
     release_at = measure.crossings(time, waves["rst"], analog, rising=False)
     release_at = release_at[release_at > pd_at]
     if release_at.size == 0:
@@ -72,13 +116,16 @@ def release_state(time, waves, analog, pd_at, valid_at):
     # The release comes with the falling CLK edge, so the state is read at the
     # end of the phi1 before it, clear of the switching.
     settled = release_at[0] - SETTLED_BEFORE
-    y1_error, y1_spread = measure.drift(time, y1cm, settled, valid_at, PERIOD)
-    y2_error, y2_spread = measure.drift(time, y2cm, settled, valid_at, PERIOD)
-    vcm_error, _ = measure.drift(time, waves["vcm"], settled, valid_at, PERIOD)
+    y1_error, y1_spread, _ = measure.drift(time, y1cm, settled, valid_at, PERIOD)
+    y2_error, y2_spread, _ = measure.drift(time, y2cm, settled, valid_at, PERIOD)
+    vcm_error, _, _ = measure.drift(time, waves["vcm"], settled, valid_at, PERIOD)
+    y1_cycles = measure.reset_cycles(time, y1cm, settled, phases_from, PERIOD)
+    y2_cycles = measure.reset_cycles(time, y2cm, settled, phases_from, PERIOD)
     y1cm_pd, y2cm_pd = sample(time, y1cm, pd_at - 1e-9)[0], sample(time, y2cm, pd_at - 1e-9)[0]
     return [("y1_cm_error_mv", abs(y1_error) * 1e3), ("y2_cm_error_mv", abs(y2_error) * 1e3),
             ("vcm_error_mv", abs(vcm_error) * 1e3), ("y1_cm_spread_mv", y1_spread * 1e3),
-            ("y2_cm_spread_mv", y2_spread * 1e3), ("y1_cm_pd_v", y1cm_pd), ("y2_cm_pd_v", y2cm_pd)]
+            ("y2_cm_spread_mv", y2_spread * 1e3), ("y1_reset_cycles", y1_cycles), ("y2_reset_cycles", y2_cycles),
+            ("y1_cm_pd_v", y1cm_pd), ("y2_cm_pd_v", y2cm_pd)]
 
 
 def main():

@@ -14,6 +14,11 @@ wakeup: power-down release to valid and corrected mean, whole circuit
 .param vcm_in = {(refp + refn) / 2}
 .param vdiff = {xin * (refp - refn)}
 
+* The run ends 65 cycles after VALID. VALID comes about to_valid - 0.5 cycles
+* after the release, and the bench sets to_valid from the sequencer's counts.
+.param to_valid = 34
+.csparam tstop = {release + (to_valid + 66) * period}
+
 * Every node gets 1 Tohm to ground, so that the top plates and latches
 * isolated in power-down do not leave the operating point singular. The
 * operating point of the whole macro converges only at the default reltol.
@@ -59,11 +64,10 @@ xtop avdd 0 dvdd 0 vinp vinn vrefp vrefn clk pd bs valid ashdelta
 
 .control
 set num_threads=1
-* 0.5 us in power-down, 34.5 cycles to valid, 65 measured. Nine tenths of
-* the steps fall within 10 ns of a CLK edge, so the largest step only paces
-* the quiet rest of each phase.
-tran 1n 20.2u 0 5n
-rusage time
+* Nine tenths of the steps fall within 10 ns of a CLK edge, so the largest
+* step only paces the quiet rest of each phase.
+tran 1n $&tstop 0 5n
+rusage all
 
 let pd = v(pd)
 let valid = v(valid)

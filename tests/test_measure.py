@@ -160,15 +160,27 @@ def test_decision_margin_is_negative_inside_the_phase():
     assert measure.decision_margin(time, phase, decision, 0.5, 0, 1e-6) < 0
 
 
-def test_drift_against_the_mean_from_one_cycle_before_valid():
+def test_drift_against_the_mean_after_valid():
     period = 1e-6
     time = np.linspace(0, 100e-6, 100001)
     value = np.where(time < 5e-6, 0.0, time * 1e3)
-    # release at 5 us, VALID 16 periods later: 64 references from 20 to 83 us
-    error, spread = measure.drift(time, value, 5e-6, 21e-6, period)
-    assert error == pytest.approx(5e-3 - 51.5e-3)
-    assert spread == pytest.approx(np.arange(20, 84).std() * 1e-3)
-    assert measure.drift(time, -value, 5e-6, 21e-6, period)[0] == pytest.approx(51.5e-3 - 5e-3)
+    # release at 5 us, VALID 16 periods later: 64 references from 22 to 85 us
+    error, spread, converting = measure.drift(time, value, 5e-6, 21e-6, period)
+    assert error == pytest.approx(5e-3 - 53.5e-3)
+    assert converting == pytest.approx(53.5e-3)
+    assert spread == pytest.approx(np.arange(22, 86).std() * 1e-3)
+    assert measure.drift(time, -value, 5e-6, 21e-6, period)[0] == pytest.approx(53.5e-3 - 5e-3)
+
+
+@pytest.mark.parametrize("run_cycles, first", [(0, 6), (1, 7), (2, 8)])
+def test_drift_with_few_cycles_between_release_and_valid(run_cycles, first):
+    # VALID follows the release by a few nanoseconds more than the run cycles
+    period = 1e-6
+    time = np.linspace(0, 100e-6, 100001)
+    value = np.where(time < 5e-6, 0.0, time * 1e3)
+    error, _, converting = measure.drift(time, value, 5e-6, 5.004e-6 + run_cycles * period, period)
+    assert converting == pytest.approx((first + 31.5) * 1e-3)
+    assert error == pytest.approx(5e-3 - (first + 31.5) * 1e-3)
 
 
 def test_drift_averages_a_common_mode_that_follows_the_signal():
@@ -178,9 +190,10 @@ def test_drift_averages_a_common_mode_that_follows_the_signal():
     time = np.linspace(0, 100e-6, 200001)
     cycle = np.floor((time - 5e-6) / period + 0.5)
     value = np.where(time < 5.25e-6, 1.504, 1.5 + np.where(cycle % 2, 0.010, -0.010))
-    error, spread = measure.drift(time, value, 5e-6, 21e-6, period)
+    error, spread, converting = measure.drift(time, value, 5e-6, 21e-6, period)
     assert error == pytest.approx(0.004, abs=1e-6)
     assert spread == pytest.approx(0.010, abs=1e-6)
+    assert converting == pytest.approx(1.5, abs=1e-6)
 
 
 def test_drift_needs_the_whole_window():
@@ -193,3 +206,48 @@ def test_drift_needs_valid_after_release():
     time = np.linspace(0, 30e-6, 301)
     with pytest.raises(WaveError):
         measure.drift(time, time, 21e-6, 5e-6, 1e-6)
+
+
+def halving(time, start, error, period):
+    """An error that halves every period after start, and holds before it."""
+    return error * 2.0 ** (-np.clip(time - start, 0, None) / period)
+
+
+@pytest.mark.parametrize("error, cycles", [(4e-3, 2), (-7e-3, 3), (0.5e-3, 1), (100e-3, 7)])
+def test_reset_cycles_of_a_halving_error(error, cycles):
+    # phases from 1 us, release at 21 us, reads at 2, 3, ... 21 us
+    period = 1e-6
+    time = np.linspace(0, 30e-6, 30001)
+    value = 1.5 + halving(time, 1e-6, error, period)
+    assert measure.reset_cycles(time, value, 21e-6, 1.5e-6, period) == cycles
+
+
+def test_reset_cycles_counts_from_the_last_excursion():
+    period = 1e-6
+    time = np.linspace(0, 30e-6, 30001)
+    value = np.full_like(time, 1.5)
+    value[(time > 9.5e-6) & (time < 10.5e-6)] = 1.503
+    # reads at 2 ... 21 us; the one at 10 us is cycle 9
+    assert measure.reset_cycles(time, value, 21e-6, 1.5e-6, period) == 10
+
+
+def test_reset_cycles_still_moving_reads_the_last_cycle():
+    period = 1e-6
+    time = np.linspace(0, 30e-6, 30001)
+    value = 1.5 + halving(time, 1e-6, 1.0, 10 * period)
+    # 20 reset cycles read from 2 to 21 us, the last two 18 mV apart
+    assert measure.reset_cycles(time, value, 21e-6, 1.5e-6, period) == 20
+
+
+def test_reset_cycles_against_the_value_at_the_release():
+    # settles by halving onto 1.506 V, 6 mV from where the mean ends up
+    period = 1e-6
+    time = np.linspace(0, 30e-6, 30001)
+    value = 1.506 + halving(time, 1e-6, -0.1, period)
+    assert measure.reset_cycles(time, value, 21e-6, 1.5e-6, period) == 7
+
+
+def test_reset_cycles_need_a_phase_before_the_release():
+    time = np.linspace(0, 30e-6, 30001)
+    with pytest.raises(WaveError):
+        measure.reset_cycles(time, time, 5e-6, 6e-6, 1e-6)

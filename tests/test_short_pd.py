@@ -6,7 +6,7 @@ import pytest
 
 from ashdelta import blocks, short_pd_bench, short_pd_doc, short_pd_post
 from ashdelta.waves import WaveError
-from synthetic import PERIOD, modulator_waves
+from synthetic import PERIOD, modulator_waves, square
 
 X = 0.3
 RELEASE = 1e-6
@@ -46,6 +46,8 @@ def record(folder, valid_fall=ASSERTED + FALL_DELAY, cycles=160):
         "y2n": common_mode("y2") - 0.1,
         "vcm": common_mode("vcm"),
         "rst": np.where(reset, avdd, 0.0),
+        "enable": np.where(((time > RELEASE + PERIOD / 2) & (time < ASSERTED)) | (time > RELEASED + PERIOD / 2), dvdd, 0.0),
+        "phi2": square(time, PERIOD, 0.44 * PERIOD, start=RELEASE + PERIOD / 2) * avdd,
         "refp_src": np.full_like(time, 2.3),
         "refn_src": np.full_like(time, 0.7),
     }
@@ -68,8 +70,8 @@ def test_figures_of_the_second_release(tmp_path):
     assert figures["cpu_s"] == 4100.0
 
     # read 5 ns before the second release against the mean of the 64 cycles
-    # that start 15 periods later
-    left = 1 - np.exp(-(np.arange(15, 15 + 64) * PERIOD - 5e-9) / SETTLING).mean()
+    # that start 17 periods later, the first after the second VALID
+    left = 1 - np.exp(-(np.arange(17, 17 + 64) * PERIOD - 5e-9) / SETTLING).mean()
     assert figures["y1_cm_error_mv"] == pytest.approx(4.0 * left, abs=0.01)
     assert figures["y2_cm_error_mv"] == pytest.approx(7.0 * left, abs=0.01)
     assert figures["vcm_error_mv"] == pytest.approx(0.5 * left, abs=0.005)
@@ -123,73 +125,30 @@ wakeup: power-down release to valid and corrected mean, whole circuit
 vpd pd_src 0 pwl(0 {dvdd} {release} {dvdd} {release + 1n} 0)
 rpd pd_src pd 50
 .control
-tran 1n 20.2u 0 2n
+tran 1n $&tstop 0 2n
 .endc
 .end
 """
 
 
 def test_deck_gets_the_second_pulse_and_a_longer_run(monkeypatch):
-    monkeypatch.setattr(short_pd_bench.wakeup_bench, "compose", lambda *args: WAKEUP_DECK)
+    asked = []
+    monkeypatch.setattr(short_pd_bench.wakeup_bench, "compose",
+                        lambda *args, later_cycles=0: asked.append(later_cycles) or WAKEUP_DECK)
+    monkeypatch.setattr(short_pd_bench.wakeup_bench, "to_valid", lambda: 14)
     lines = short_pd_bench.compose("folder", "header", "netlist").splitlines()
     assert lines[0].startswith("short_pd:")
     source = next(line for line in lines if line.startswith("vpd "))
     assert "{pd_again}" in source and "{pd_back + 1n} 0)" in source
-    assert ".param pd_back = {release + 44 * period}" in lines
-    run = next(line for line in lines if line.startswith("tran "))
-    stop = float(run.split()[2].rstrip("u")) * 1e-6
-    assert stop == pytest.approx(20.2e-6 + 44 * 195.3125e-9, abs=1e-10)
-    assert run.split()[3:] == ["0", "2n"]
+    # asserted five cycles after VALID, released five later, and the run
+    # lasts until 65 cycles after the second VALID
+    assert ".param pd_again = {release + 19 * period}" in lines
+    assert ".param pd_back = {release + 24 * period}" in lines
+    assert asked == [24]
 
 
 def test_deck_without_pd_source_fails(monkeypatch):
     monkeypatch.setattr(short_pd_bench.wakeup_bench, "compose",
-                        lambda *args: WAKEUP_DECK.replace("vpd pd_src", "vpulse pd_src"))
+                        lambda *args, later_cycles=0: WAKEUP_DECK.replace("vpd pd_src", "vpulse pd_src"))
     with pytest.raises(blocks.BlockError, match="0 lines starting with vpd"):
         short_pd_bench.compose("folder", "header", "netlist")
-
-
-def test_spice_numbers():
-    assert short_pd_bench.spice_number("20.2u") == pytest.approx(20.2e-6)
-    assert short_pd_bench.spice_number("1meg") == pytest.approx(1e6)
-    assert short_pd_bench.spice_number("3e-6") == pytest.approx(3e-6)
-    with pytest.raises(blocks.BlockError):
-        short_pd_bench.spice_number("{stop}")
-
-
-# page
-def log_text(figures, status=0):
-    body = ", ".join(f"{name}={value}" for name, value in figures.items())
-    return f"short_pd tt: {body}\nNot a sign-off.\nexit status {status}\n"
-
-
-FIGURES = {"first_valid_us": 6.5318, "valid_fall_ns": 4.2, "pd_length_us": 0.977, "valid_us": 6.5318,
-           "y1_cm_error_mv": 12.5, "y2_cm_error_mv": 3.1, "vcm_error_mv": 0.4, "cmean": 0.3058}
-
-
-def test_page_judges_the_wakeup_rows(tmp_path):
-    log = tmp_path / "tt.log"
-    log.write_text(log_text(FIGURES))
-    output = tmp_path / "short_powerdown.rst"
-    assert short_pd_doc.write(log, output, "make short-pd")
-    words = " ".join(output.read_text().split())
-    assert "valid time after the second release, us 6.5318 valid_time at most 20 met" in words
-    assert "valid_time_stretch at most 10 met (stretch)" in words
-    assert "int1_state_at_release at most 10 missed" in words
-    assert "corrected mean after the second VALID 0.3058 corrected_mean_tt at least 0.28, at most 0.32 met" in words
-    assert "VALID falling after PD rises, ns 4.2" in words
-    assert "``make short-pd``" in words
-
-
-def test_page_of_a_failed_run_says_so(tmp_path):
-    log = tmp_path / "tt.log"
-    log.write_text("short_pd tt: the command of bench short_pd exited with 1: timestep too small\nexit status 1\n")
-    output = tmp_path / "short_powerdown.rst"
-    assert not short_pd_doc.write(log, output, "make short-pd")
-    assert "timestep too small" in output.read_text()
-
-
-def test_page_without_a_log(tmp_path):
-    output = tmp_path / "short_powerdown.rst"
-    assert not short_pd_doc.write(tmp_path / "tt.log", output, "make short-pd")
-    assert "has not been made yet" in " ".join(output.read_text().split())

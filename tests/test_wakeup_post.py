@@ -15,13 +15,24 @@ Y2_CM_STEP = -7e-3
 VCM_STEP = 0.5e-3
 
 
-def record(folder, cycles=120, valid_cycle=40, decision_delay=0.0):
+USAGE_LOG = """Transient iterations = 212345
+Accepted timepoints = 40123
+Rejected timepoints = 1234
+Total analysis time (seconds) = 123.5
+"""
+
+
+def record(folder, cycles=120, valid_cycle=40, decision_delay=0.0, run_cycles=16, halving_from=None):
+    """A wake-up record; the common mode settles from the reset release, or halves each cycle from halving_from."""
     time, clk, bs, y1, _, _ = modulator_waves(X, cycles, start=RELEASE, points=400)
     late_bs = np.interp(time - decision_delay, time, bs)
     dvdd, avdd = 1.2, 3.3
     valid_at = RELEASE + (valid_cycle + 0.5) * PERIOD
-    reset_at = valid_at - 16 * PERIOD
-    settling = np.exp(-np.clip(time - reset_at, 0, None) / (10 * PERIOD))
+    reset_at = valid_at - run_cycles * PERIOD
+    if halving_from is None:
+        settling = np.exp(-np.clip(time - reset_at, 0, None) / (10 * PERIOD))
+    else:
+        settling = 2.0 ** (-np.clip(time - halving_from, 0, None) / PERIOD)
     y1cm = 1.5 + Y1_CM_STEP * settling
     y2cm = 1.5 + Y2_CM_STEP * settling
     columns = {
@@ -54,7 +65,7 @@ def record(folder, cycles=120, valid_cycle=40, decision_delay=0.0):
     table = np.column_stack([time] + [columns[name] for name in names])
     header = " ".join(["time"] + names)
     np.savetxt(folder / "wakeup.dat", table, header=header, comments=" ", fmt="%.10e")
-    (folder / "run.log").write_text("Total analysis time (seconds) = 123.5\n")
+    (folder / "run.log").write_text(USAGE_LOG)
     return dvdd, avdd
 
 
@@ -69,14 +80,19 @@ def test_figures_of_a_known_record(tmp_path):
     assert figures["min_phase_ns"] == pytest.approx(0.44 * PERIOD * 1e9, abs=0.5)
     assert figures["q_after_phi2d_ns"] == pytest.approx(0.05 * PERIOD * 1e9 + 10 - 0.5, abs=0.5)
     assert figures["cpu_s"] == 123.5
+    assert figures["time_points"] == 40123
+    assert figures["rejected_points"] == 1234
+    assert figures["iterations"] == 212345
+    # 400 points a cycle over the 120 cycles, spread also over the 1 us before them
+    assert figures["points_per_cycle"] == pytest.approx(400 * 120 * PERIOD / (RELEASE + 120 * PERIOD), rel=1e-3)
 
 
 def test_state_at_reset_release(tmp_path):
     dvdd, avdd = record(tmp_path)
     figures = dict(wakeup_post.figures(tmp_path, dvdd, avdd))
     # read 5 ns before the release against the mean of the 64 cycles that
-    # start 15 periods later, one before VALID
-    later = np.arange(15, 15 + 64) * PERIOD - 5e-9
+    # start 17 periods later, the first after VALID
+    later = np.arange(17, 17 + 64) * PERIOD - 5e-9
     left = 1 - np.exp(-later / (10 * PERIOD)).mean()
     assert figures["y1_cm_error_mv"] == pytest.approx(4 * left, abs=0.01)
     assert figures["y2_cm_error_mv"] == pytest.approx(7 * left, abs=0.01)
@@ -85,6 +101,41 @@ def test_state_at_reset_release(tmp_path):
     assert figures["y2_cm_pd_v"] == pytest.approx(1.493, abs=1e-6)
     assert figures["pd_shifted_min_v"] == pytest.approx(avdd - 0.2)
     assert figures["y2_cm_spread_mv"] == pytest.approx(7 * np.exp(-later / (10 * PERIOD)).std(), abs=0.01)
+
+
+def test_reset_cycles_of_a_common_mode_halving_each_cycle(tmp_path):
+    # The error halves each period from the PD release, and the first reset
+    # cycle is read 1.5 periods later (5 ns before a falling CLK edge), so
+    # 4 mV is within 1 mV at the second read and 7 mV at the third.
+    dvdd, avdd = record(tmp_path, halving_from=RELEASE)
+    figures = dict(wakeup_post.figures(tmp_path, dvdd, avdd))
+    assert figures["y1_reset_cycles"] == 2
+    assert figures["y2_reset_cycles"] == 3
+
+
+def test_reset_cycles_of_a_common_mode_held_through_reset(tmp_path):
+    # held 4 and 7 mV from the converting value all through reset
+    dvdd, avdd = record(tmp_path)
+    figures = dict(wakeup_post.figures(tmp_path, dvdd, avdd))
+    assert figures["y1_reset_cycles"] == 1
+    assert figures["y2_reset_cycles"] == 1
+
+
+@pytest.mark.parametrize("run_cycles", [1, 2])
+def test_state_with_a_short_run(tmp_path, run_cycles):
+    dvdd, avdd = record(tmp_path, run_cycles=run_cycles)
+    figures = dict(wakeup_post.figures(tmp_path, dvdd, avdd))
+    later = np.arange(run_cycles + 1, run_cycles + 65) * PERIOD - 5e-9
+    left = 1 - np.exp(-later / (10 * PERIOD)).mean()
+    assert figures["y1_cm_error_mv"] == pytest.approx(4 * left, abs=0.01)
+    assert figures["y2_cm_error_mv"] == pytest.approx(7 * left, abs=0.01)
+
+
+def test_missing_usage_line_fails(tmp_path):
+    dvdd, avdd = record(tmp_path)
+    (tmp_path / "run.log").write_text(USAGE_LOG.replace("Accepted", "Accpted"))
+    with pytest.raises(WaveError, match="Accepted timepoints"):
+        wakeup_post.figures(tmp_path, dvdd, avdd)
 
 
 def test_reset_never_released_fails(tmp_path):
