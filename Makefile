@@ -83,7 +83,7 @@ pending:
 # minutes of CPU a crossing, and runs twice more at tt to compare 100 ohm and
 # 1 kohm reference sources.
 CROSSING_CONFIG  := crossings/ashdelta_crossings.toml
-CROSSINGS        := slow_cold_3v6 slow_hot fast_hot_3v0 slow_bcs fast_wcs fs_cold_3v6
+CROSSINGS        := slow_cold_3v6 slow_hot fast_hot_3v0 slow_bcs fast_wcs fs_cold_3v6 fast_cold_3v6
 CROSSING_BENCHES := ota1 ota2 ota2_range startup cmfb1 cmfb2 settle lsup comparator powerdown clkgen vcm_buffer
 BLOCK_RUNS       := $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),build/crossings/$(b)/$(c).log))
 WAKEUP_RUNS      := $(foreach c,$(CROSSINGS),build/crossings/wakeup/$(c).log)
