@@ -20,11 +20,11 @@ vavss avss 0 0
 * just before a falling edge. Both are lowered near the end.
 vclk  clk_s 0 pulse(0 {dvdd} {t0} 1n 1n {half-1n} {period})
 rclk  clk_s clk 50
-venr  enr_s 0 pwl(0 0 {t0+3*period-0.7n} 0 {t0+3*period+0.3n} {dvdd}
-+                 {t0+11.3*period} {dvdd} {t0+11.3*period+1n} 0)
+venr  enr_s 0 pwl(0 0 {t0+2*period-0.7n} 0 {t0+2*period+0.3n} {dvdd}
++                 {t0+6.3*period} {dvdd} {t0+6.3*period+1n} 0)
 renr  enr_s enr 50
-venf  enf_s 0 pwl(0 0 {t0+3*period+half-0.7n} 0 {t0+3*period+half+0.3n} {dvdd}
-+                 {t0+11.3*period} {dvdd} {t0+11.3*period+1n} 0)
+venf  enf_s 0 pwl(0 0 {t0+2*period+half-0.7n} 0 {t0+2*period+half+0.3n} {dvdd}
++                 {t0+6.3*period} {dvdd} {t0+6.3*period+1n} 0)
 renf  enf_s enf 50
 
 * ----------------------------------------------------------------------------
@@ -79,17 +79,19 @@ xl10  seln selnb sw far avdd avss phaseload
 * ----------------------------------------------------------------------------
 * measurements
 * ----------------------------------------------------------------------------
-* Steady-state figures are taken from copy r in its ninth cycle, the
+* Steady-state figures are taken from copy r in its fifth cycle, the
 * first phases from both copies.
 * Internal nodes of off stacks float at -40 C, and the operating point at
 * ss and 3.0 V fails without a shunt conductance on every node.
 .option rshunt=1e12
-.csparam mid={vdd/2} ta={t0+8*period+half/2} tb={t0+8*period+3*half/2}
-.csparam tc={t0+11.3*period+20n} td={t0+13*period} vddc={vdd}
+.csparam mid={vdd/2} ta={t0+4*period+half/2} tb={t0+4*period+3*half/2}
+.csparam tc={t0+6.3*period+20n} td={t0+7.5*period} vddc={vdd}
 .save v(phi1) v(phi1b) v(phi1d) v(phi2) v(phi2d) v(f1) v(f2) v(selp) v(seln)
 .control
 set num_threads=1
-tran 0.1n 2.6u
+* The print step would also cap the time step, so the largest step is given.
+tran 0.1n 1.5u 0 1n
+rusage all
 meas tran gap12   trig v(phi1d) val=$&mid td=$&ta fall=1 targ v(phi2) val=$&mid td=$&ta rise=1
 meas tran gap21   trig v(phi2d) val=$&mid td=$&tb fall=1 targ v(phi1) val=$&mid td=$&tb rise=1
 meas tran high1   trig v(phi1) val=$&mid td=$&tb rise=1 targ v(phi1) val=$&mid td=$&tb fall=1

@@ -59,6 +59,9 @@ xtop avdd 0 dvdd 0 vinp vinn vrefp vrefn clk pd bs valid ashdelta
 
 .control
 set num_threads=1
+* ngspice holds trtol at 1 while the deck has XSPICE devices. Its own default
+* of 7 runs through since clkgen's delays have no slow ramps.
+set xtrtol=7
 * 0.5 us in power-down, 34.5 cycles to valid, 65 measured. Nine tenths of
 * the steps fall within 10 ns of a CLK edge, so the largest step only paces
 * the quiet rest of each phase.

@@ -1,6 +1,23 @@
 * ----------------------------------------------------------------------------
 * clkgen.spice  non-overlapping two-phase clock with delayed phases
 * ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* delay stage
+* ----------------------------------------------------------------------------
+* The delays are chains of this stage and never an RC ramp into a gate. A
+* slow ramp lets ngspice's step grow until one step spans the whole cascade
+* behind the threshold, and Newton fails there. The load is MOS gate rather
+* than cmim because it tracks the oxide of the pair that drives it: a stage
+* slows 1.9 times from ff, 3.6 V, -40 C to ss, 3.0 V, 105 C, against 2.4
+* times with cmim. The load sets edges of about 0.3 ns at slow.
+.subckt clkgen_stage in out avdd avss
+xn    out  in   avss avss sg13_hv_nmos w=0.5u l=0.45u
+xp    out  in   avdd avdd sg13_hv_pmos w=1u   l=0.4u
+xcn   avss out  avss avss sg13_hv_nmos w=1u   l=1u
+xcp   avdd out  avdd avdd sg13_hv_pmos w=2u   l=1u
+.ends clkgen_stage
+
 .subckt clkgen clk en phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db avdd avss
 
 * ----------------------------------------------------------------------------
@@ -87,13 +104,16 @@ xa1p_ a1   n1   avdd avdd sg13_hv_pmos w=2.5u l=0.4u
 xp1n  p1   a1   avss avss sg13_hv_nmos w=1u   l=0.45u
 xp1p  p1   a1   avdd avdd sg13_hv_pmos w=2.5u l=0.4u
 
-* fall delay of phi1d
-xr1   p1   r1   avss rppd w=0.5u l=24u b=0       $ about 1.5 ns
-xc1   r1   avss cap_cmim w=8u l=8u
-xr1an r1a  r1   avss avss sg13_hv_nmos w=0.5u l=0.45u
-xr1ap r1a  r1   avdd avdd sg13_hv_pmos w=1u   l=0.4u
-xr1bn dl1  r1a  avss avss sg13_hv_nmos w=1u   l=0.45u
-xr1bp dl1  r1a  avdd avdd sg13_hv_pmos w=2.5u l=0.4u
+* fall delay of phi1d, eight stages for 1.1 ns at ff, 3.6 V, -40 C
+xf1_1  p1    f1_1  avdd avss clkgen_stage
+xf1_2  f1_1  f1_2  avdd avss clkgen_stage
+xf1_3  f1_2  f1_3  avdd avss clkgen_stage
+xf1_4  f1_3  f1_4  avdd avss clkgen_stage
+xf1_5  f1_4  f1_5  avdd avss clkgen_stage
+xf1_6  f1_5  f1_6  avdd avss clkgen_stage
+xf1_7  f1_6  f1_7  avdd avss clkgen_stage
+xf1en  dl1   f1_7  avss avss sg13_hv_nmos w=0.5u l=0.45u  $ unloaded, the NOR input is its load
+xf1ep  dl1   f1_7  avdd avdd sg13_hv_pmos w=1u   l=0.4u
 xd1an nd1  p1   avss avss sg13_hv_nmos w=1u   l=0.45u
 xd1bn nd1  dl1  avss avss sg13_hv_nmos w=1u   l=0.45u
 xd1ap nd1t p1   avdd avdd sg13_hv_pmos w=4u   l=0.4u
@@ -101,13 +121,23 @@ xd1bp nd1  dl1  nd1t avdd sg13_hv_pmos w=4u   l=0.4u
 xd1cn pd1  nd1  avss avss sg13_hv_nmos w=1u   l=0.45u
 xd1cp pd1  nd1  avdd avdd sg13_hv_pmos w=2.5u l=0.4u
 
-* gap delay into phase 2
-xr2   phi1d rg1 avss rppd w=0.5u l=50u b=0       $ gap over 2 ns at fast
-xc2   rg1  avss cap_cmim w=8u l=8u
-xg1an g1a  rg1  avss avss sg13_hv_nmos w=0.5u l=0.45u
-xg1ap g1a  rg1  avdd avdd sg13_hv_pmos w=1u   l=0.4u
-xg1bn g1   g1a  avss avss sg13_hv_nmos w=1u   l=0.45u
-xg1bp g1   g1a  avdd avdd sg13_hv_pmos w=2.5u l=0.4u
+* gap delay into phase 2, twelve stages for 2.2 ns at ff, 3.6 V, -40 C
+xg1in  g1_0  phi1d avss avss sg13_hv_nmos w=1u   l=0.45u  $ twice the drive, phi1d's own edge is 0.8 ns at slow
+xg1ip  g1_0  phi1d avdd avdd sg13_hv_pmos w=2u   l=0.4u
+xg1cn  avss  g1_0  avss avss sg13_hv_nmos w=1u   l=1u
+xg1cp  avdd  g1_0  avdd avdd sg13_hv_pmos w=2u   l=1u
+xg1_1  g1_0  g1_1  avdd avss clkgen_stage
+xg1_2  g1_1  g1_2  avdd avss clkgen_stage
+xg1_3  g1_2  g1_3  avdd avss clkgen_stage
+xg1_4  g1_3  g1_4  avdd avss clkgen_stage
+xg1_5  g1_4  g1_5  avdd avss clkgen_stage
+xg1_6  g1_5  g1_6  avdd avss clkgen_stage
+xg1_7  g1_6  g1_7  avdd avss clkgen_stage
+xg1_8  g1_7  g1_8  avdd avss clkgen_stage
+xg1_9  g1_8  g1_9  avdd avss clkgen_stage
+xg1_10 g1_9  g1_10 avdd avss clkgen_stage
+xg1en  g1    g1_10 avss avss sg13_hv_nmos w=0.5u l=0.45u  $ unloaded, the NOR input is its load
+xg1ep  g1    g1_10 avdd avdd sg13_hv_pmos w=1u   l=0.4u
 
 * drivers, 0.5 pF each
 xo1an o1a  p1   avss avss sg13_hv_nmos w=1u   l=0.45u
@@ -142,13 +172,16 @@ xa2p_ a2   n2   avdd avdd sg13_hv_pmos w=2.5u l=0.4u
 xp2n  p2   a2   avss avss sg13_hv_nmos w=1u   l=0.45u
 xp2p  p2   a2   avdd avdd sg13_hv_pmos w=2.5u l=0.4u
 
-* fall delay of phi2d
-xr3   p2   r2   avss rppd w=0.5u l=24u b=0       $ about 1.5 ns
-xc3   r2   avss cap_cmim w=8u l=8u
-xr2an r2a  r2   avss avss sg13_hv_nmos w=0.5u l=0.45u
-xr2ap r2a  r2   avdd avdd sg13_hv_pmos w=1u   l=0.4u
-xr2bn dl2  r2a  avss avss sg13_hv_nmos w=1u   l=0.45u
-xr2bp dl2  r2a  avdd avdd sg13_hv_pmos w=2.5u l=0.4u
+* fall delay of phi2d, eight stages for 1.1 ns at ff, 3.6 V, -40 C
+xf2_1  p2    f2_1  avdd avss clkgen_stage
+xf2_2  f2_1  f2_2  avdd avss clkgen_stage
+xf2_3  f2_2  f2_3  avdd avss clkgen_stage
+xf2_4  f2_3  f2_4  avdd avss clkgen_stage
+xf2_5  f2_4  f2_5  avdd avss clkgen_stage
+xf2_6  f2_5  f2_6  avdd avss clkgen_stage
+xf2_7  f2_6  f2_7  avdd avss clkgen_stage
+xf2en  dl2   f2_7  avss avss sg13_hv_nmos w=0.5u l=0.45u  $ unloaded, the NOR input is its load
+xf2ep  dl2   f2_7  avdd avdd sg13_hv_pmos w=1u   l=0.4u
 xd2an nd2  p2   avss avss sg13_hv_nmos w=1u   l=0.45u
 xd2bn nd2  dl2  avss avss sg13_hv_nmos w=1u   l=0.45u
 xd2ap nd2t p2   avdd avdd sg13_hv_pmos w=4u   l=0.4u
@@ -156,13 +189,23 @@ xd2bp nd2  dl2  nd2t avdd sg13_hv_pmos w=4u   l=0.4u
 xd2cn pd2  nd2  avss avss sg13_hv_nmos w=1u   l=0.45u
 xd2cp pd2  nd2  avdd avdd sg13_hv_pmos w=2.5u l=0.4u
 
-* gap delay into phase 1
-xr4   phi2d rg2 avss rppd w=0.5u l=50u b=0       $ gap over 2 ns at fast
-xc4   rg2  avss cap_cmim w=8u l=8u
-xg2an g2a  rg2  avss avss sg13_hv_nmos w=0.5u l=0.45u
-xg2ap g2a  rg2  avdd avdd sg13_hv_pmos w=1u   l=0.4u
-xg2bn g2   g2a  avss avss sg13_hv_nmos w=1u   l=0.45u
-xg2bp g2   g2a  avdd avdd sg13_hv_pmos w=2.5u l=0.4u
+* gap delay into phase 1, twelve stages for 2.2 ns at ff, 3.6 V, -40 C
+xg2in  g2_0  phi2d avss avss sg13_hv_nmos w=1u   l=0.45u  $ twice the drive, phi2d's own edge is 0.8 ns at slow
+xg2ip  g2_0  phi2d avdd avdd sg13_hv_pmos w=2u   l=0.4u
+xg2cn  avss  g2_0  avss avss sg13_hv_nmos w=1u   l=1u
+xg2cp  avdd  g2_0  avdd avdd sg13_hv_pmos w=2u   l=1u
+xg2_1  g2_0  g2_1  avdd avss clkgen_stage
+xg2_2  g2_1  g2_2  avdd avss clkgen_stage
+xg2_3  g2_2  g2_3  avdd avss clkgen_stage
+xg2_4  g2_3  g2_4  avdd avss clkgen_stage
+xg2_5  g2_4  g2_5  avdd avss clkgen_stage
+xg2_6  g2_5  g2_6  avdd avss clkgen_stage
+xg2_7  g2_6  g2_7  avdd avss clkgen_stage
+xg2_8  g2_7  g2_8  avdd avss clkgen_stage
+xg2_9  g2_8  g2_9  avdd avss clkgen_stage
+xg2_10 g2_9  g2_10 avdd avss clkgen_stage
+xg2en  g2    g2_10 avss avss sg13_hv_nmos w=0.5u l=0.45u  $ unloaded, the NOR input is its load
+xg2ep  g2    g2_10 avdd avdd sg13_hv_pmos w=1u   l=0.4u
 
 * drivers, 0.5 pF each
 xo5an o5a  p2   avss avss sg13_hv_nmos w=1u   l=0.45u

@@ -26,10 +26,13 @@ amask  [pd_d ~start_d] pd_seq start_mask
 * ----------------------------------------------------------------------------
 * signoff links the Icarus image named under $ROOT into each run folder, and
 * make builds it as build/wake_seq.vvp. d_cosim defaults to a 1 ns output
-* delay. It is set to 100 ps, near the kit's gates at 1.2 V and no less than
-* the 100 ps tick of the RTL, so that no output lands before the present.
+* delay. It is set to 500 ps, a whole number of the RTL's 100 ps ticks, so
+* that the output ramps start 0.2 ns after the bench's 1 ns CLK edge ends.
+* With 100 ps they ended 30 ps after it, and ngspice restarts after each
+* breakpoint at a tenth of the gap to the next. CLK to clk_run is then about
+* 0.8 ns, against 0.66 ns through the kit's gates.
 aseq [clk_d pd_seq] [clk_run_d enable_d reset_int_d valid_d] null sequencer
-.model sequencer d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/wake_seq.vvp"]
+.model sequencer d_cosim simulation="ivlng" delay=500p sim_args=["$ROOT/build/wake_seq.vvp"]
 
 * ----------------------------------------------------------------------------
 * outputs, edges and drive of an x1 cell

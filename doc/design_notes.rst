@@ -481,3 +481,84 @@ schematic unless the extracted layout is named.
        variable
      - the variable is ``kernel``; checked on that run's ``times`` file
 
+
+11 Clock generator delays and step control
+==========================================
+
+The rows below close the open rows on clkgen's rppd delays (section 3) and on
+the step control of the whole-circuit run (section 4). The finder is a 4 us
+copy of the tt wakeup deck whose sequencer counts are 8 and 2, so that it
+reaches the reset release (2.35 us) and six converting cycles. Its points a
+converting cycle are the accepted time points from VALID to the end, divided
+by the cycles. The finder holds the extracted int1 and the rest as
+schematic. The clkgen bench is schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - the finder with ``set xtrtol=7`` stopped with "timestep too small" at
+       1.373 us, 5.7 ns after a CLK edge (tt, rppd delays)
+     - phi1d's gap delay (25.8 kohm of rppd into 97 fF) ramped into a
+       minimum inverter, the steps grew along it to 169, 339 and 677 ps, and
+       the next step spanned the cascade behind the threshold (design
+       review Y1)
+     - every delay is a chain of inverters loaded by MOS gates, with edges of
+       0.31 ns or less at slow; the finder then ran through at xtrtol 7 at
+       tt, slow and fast
+   * - a chain loaded by cmim (scratch chain deck, about 14 fF a stage)
+       slowed 2.4 times from ff, 3.6 V, -40 C to ss, 3.0 V, 105 C, more than
+       the phase row leaves room for once the gap holds 2 ns at the fast end
+     - a cmim does not follow the oxide of the pair that drives it, and the
+       bcs and wcs passives widen the spread
+     - a gate load of a 1/1 um NMOS and a 2/1 um PMOS a stage, which slows
+       1.9 times over the same range
+   * - first chains of six fall and twelve gap stages, each loaded: phi1d
+       fell 0.95 ns after phi1 at ff, 3.6 V, -40 C, and the first gap stage
+       and the stages into the NOR gates switched in 0.34 to 0.40 ns at slow
+       (clkgen bench)
+     - the first gap stage takes phi1d, whose own edge is 0.8 ns at slow,
+       and the last stages carried the NOR input besides their own load
+     - eight fall stages; the first gap stage at twice the drive and the
+       last stage of each chain without a load of its own
+   * - with the first gap stage also unloaded the gap read 2.09 ns at ff,
+       3.6 V, -40 C (clkgen bench)
+     - the unloaded stage gave about half a stage's delay
+     - the first gap stage keeps a stage's load at its double drive: gap
+       2.17 ns there, fall delay 1.12 ns, and phase 91.10 ns at ss, 3.0 V,
+       105 C
+   * - the clkgen bench took 31,877 accepted time points at tt, 8 to 11
+       minutes a corner
+     - its 0.1 ns print step also set the largest step, over 13 clock cycles
+     - a 1 ns largest step, the enables one cycle earlier and the run ending
+       after 7.5 cycles: 6,200 to 7,140 points at each condition. With the
+       rppd delays the short bench read every figure within 3 ps of the long
+       one at tt, in 5,880 points
+   * - the short bench gave no selp figure and a cut phi1 (54 ns) while its
+       steady-state cycle was the sixth (clkgen bench, tt)
+     - the decision source turns every second cycle, so selp moves only in
+       every other cycle, and the enable fell during the phi1 measured
+     - the fifth cycle, of the same parity as the ninth of the long bench
+   * - the finder at trtol 1 took 930 points a converting cycle with the
+       chains, against 798 with the rppd delays (tt)
+     - each stage adds two edges a cycle, and at trtol 1 each edge is
+       resolved in steps of 10 to 30 ps
+     - ``set xtrtol=7`` in the wakeup deck: 410 points a cycle at tt, 405
+       at slow and 412 at fast, against 925 and 917 at trtol 1 (tt, fast)
+   * - the finder with ``.options method=trap`` on top of xtrtol 7 stopped
+       with "timestep too small" at 0.712 us (tt)
+     - after PD release int1's OTA starts up; with the trapezoidal method
+       the step grew to the 5 ns largest step while the folding nodes slewed
+       from 3.2 V, and the next step did not converge
+     - gear stays, as the configuration sets it
+   * - a restart step of 3 to 6 ps after every CLK edge (finder, tt)
+     - the sequencer's output ramps ended about 30 ps after the bench's 1 ns
+       CLK edge, and ngspice restarts after a breakpoint at a tenth of the
+       gap to the next one
+     - a d_cosim delay of 500 ps, so that the ramps start 0.2 ns after the
+       CLK edge ends: 930 to 925 points a converting cycle at trtol 1 and 415
+       to 410 at xtrtol 7. The cascade behind each edge takes most of the
+       steps saved in the first 2 ns
