@@ -58,7 +58,7 @@ rselpb nselpb  selpb  50
 rseln  nseln   seln   50
 rselnb nselnb  selnb  50
 
-* reset for 16 cycles, as at wake-up
+* reset for 16 cycles, so that the loop has settled before the kick
 vrst   nrst    0 pwl(0 {vdd} {trun-2n} {vdd} {trun-1n} 0)
 vrstb  nrstb   0 pwl(0 0 {trun-2n} 0 {trun-1n} {vdd})
 rrst   nrst    rst    50

@@ -7,10 +7,11 @@
 // puts the outputs on a 100 ps grid.
 `timescale 1ns/100ps
 
-// VALID rises on the falling CLK edge of cycle 2 + N_RST + N_RUN (34 with the
+// VALID rises on the falling CLK edge of cycle 2 + N_RST + N_RUN (12 with the
 // default counts), where cycle 1 starts at the first rising edge of clk_run
-// after PD falls, which is PD falling itself when CLK is high.
-module wake_seq #(parameter int N_RST = 16, parameter int N_RUN = 16) (
+// after PD falls, which is PD falling itself when CLK is high. N_RST covers
+// the slowest integrator common mode's six reset cycles by half again.
+module wake_seq #(parameter int N_RST = 9, parameter int N_RUN = 1) (
     input  logic clk, pd,
     output logic clk_run, enable, reset_int, valid);
 

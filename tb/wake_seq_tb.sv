@@ -265,6 +265,7 @@ endmodule
 // ============================================================================
 module wake_seq_tb;
 
+    wake_seq_check #(.N_RST(9),  .N_RUN(1),  .SEED(107)) counts_9_1   ();
     wake_seq_check #(.N_RST(16), .N_RUN(16), .SEED(101)) counts_16_16 ();
     wake_seq_check #(.N_RST(1),  .N_RUN(1),  .SEED(102)) counts_1_1   ();
     wake_seq_check #(.N_RST(1),  .N_RUN(5),  .SEED(103)) counts_1_5   ();
@@ -280,12 +281,12 @@ module wake_seq_tb;
     end
 
     initial begin
-        wait (counts_16_16.done && counts_1_1.done && counts_1_5.done &&
+        wait (counts_9_1.done && counts_16_16.done && counts_1_1.done && counts_1_5.done &&
               counts_5_1.done && counts_3_3.done && counts_3_5.done);
         #1;
-        $display("checks %0d", counts_16_16.checks + counts_1_1.checks + counts_1_5.checks +
+        $display("checks %0d", counts_9_1.checks + counts_16_16.checks + counts_1_1.checks + counts_1_5.checks +
                                counts_5_1.checks + counts_3_3.checks + counts_3_5.checks);
-        $display("failures = %0d", counts_16_16.failures + counts_1_1.failures + counts_1_5.failures +
+        $display("failures = %0d", counts_9_1.failures + counts_16_16.failures + counts_1_1.failures + counts_1_5.failures +
                                    counts_5_1.failures + counts_3_3.failures + counts_3_5.failures);
         $finish;
     end
