@@ -14,7 +14,17 @@ xseq clk pd clk_run enable reset_int valid dvdd dvss wake_seq
 xlspd  pd        pd_a  pd_ab  dvdd avdd avss lspd
 xlsclk clk_run   clk_a clk_ab dvdd avdd avss lsup
 xlsen  enable    en_a  en_ab  dvdd avdd avss lsup
-xlsrst reset_int rst_a rst_ab dvdd avdd avss lsup
+xlsrst reset_int rst_s rst_sb dvdd avdd avss lsup
+
+* integrator reset
+* The shifted PD also holds the reset, so that the integrators are shorted
+* in power-down whatever the sequencer's state, also while DVDD is absent.
+xrgpa  rgt    rst_s  avdd   avdd sg13_hv_pmos w=10u l=0.4u  ng=2
+xrgpb  rst_ab pd_a   rgt    avdd sg13_hv_pmos w=10u l=0.4u  ng=2
+xrgna  rst_ab rst_s  avss   avss sg13_hv_nmos w=2u  l=0.45u
+xrgnb  rst_ab pd_a   avss   avss sg13_hv_nmos w=2u  l=0.45u
+xrgip  rst_a  rst_ab avdd   avdd sg13_hv_pmos w=5u  l=0.4u
+xrgin  rst_a  rst_ab avss   avss sg13_hv_nmos w=2u  l=0.45u
 
 * bias and common mode
 xbias vrefp vrefn vcm ib1 ib2 ib3 pd_a pd_ab avdd avss bias

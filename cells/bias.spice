@@ -72,4 +72,8 @@ xcf   vdiv avss cap_cmim w=18.3u l=18.3u                  $ 0.5 pF
 * ----------------------------------------------------------------------------
 xbuf  vdiv vcm  vcm   vn    pdb   avdd  avss  vcmbuf
 xcm   vcm  avss cap_cmim w=82u l=82u                      $ 10 pF
+
+* In power-down vcm rests on the idle string at VREFN, so its 10 pF and the
+* switches on it no longer float, and the buffer starts from a known level.
+xvh   vcm  pd   vdiv  avss  sg13_hv_nmos w=1u   l=0.45u ng=1
 .ends bias

@@ -33,6 +33,15 @@ xb2tp  tbpp  sumn  phi2  phi2b avdd  avss  tgate
 xb2tn  tbpn  sump  phi2  phi2b avdd  avss  tgate
 xbsh   bbpp  bbpn  phi2d phi2db avdd avss  tgate
 
+* ------------------------------------------------------ power-down levels ---
+* The top plates rest at vcm through the phi1 switches, which the modulator
+* holds closed in power-down, and the bottom plates join them here, so the
+* sampling capacitors hold no charge when the first phase starts.
+xpdbap bapp  pd    vcm   avss  sg13_hv_nmos w=1u l=0.45u ng=1
+xpdban bapn  pd    vcm   avss  sg13_hv_nmos w=1u l=0.45u ng=1
+xpdbbp bbpp  pd    vcm   avss  sg13_hv_nmos w=1u l=0.45u ng=1
+xpdbbn bbpn  pd    vcm   avss  sg13_hv_nmos w=1u l=0.45u ng=1
+
 * ----------------------------------------------------- integrating caps -----
 xcip   sumn  outp  cap_cmim w=18.3u l=18.3u
 xcin   sump  outn  cap_cmim w=18.3u l=18.3u

@@ -48,4 +48,12 @@ xpdcp  vcp   pdb   avdd  avdd sg13_hv_pmos w=2u   l=0.45u ng=1
 xpdbc  vbc   pd    avss  avss sg13_hv_nmos w=1u   l=0.45u ng=1
 xpdcn  vcn   pd    avss  avss sg13_hv_nmos w=1u   l=0.45u ng=1
 xpdcm  cmc   pd    avss  avss sg13_hv_nmos w=1u   l=0.45u ng=1
+
+* The tail, folding and source nodes sit between off devices in power-down,
+* so they are tied to avss rather than left to leakage.
+xpdtl  tail  pd    avss  avss sg13_hv_nmos w=1u   l=0.45u ng=1
+xpdfp  foldp pd    avss  avss sg13_hv_nmos w=1u   l=0.45u ng=1
+xpdfn  foldn pd    avss  avss sg13_hv_nmos w=1u   l=0.45u ng=1
+xpdsp  srcp  pd    avss  avss sg13_hv_nmos w=1u   l=0.45u ng=1
+xpdsn  srcn  pd    avss  avss sg13_hv_nmos w=1u   l=0.45u ng=1
 .ends ota2
