@@ -73,7 +73,10 @@ xcf   vdiv avss cap_cmim w=18.3u l=18.3u                  $ 0.5 pF
 xbuf  vdiv vcm  vcm   vn    pdb   avdd  avss  vcmbuf
 xcm   vcm  avss cap_cmim w=82u l=82u                      $ 10 pF
 
-* In power-down vcm rests on the idle string at VREFN, so its 10 pF and the
-* switches on it no longer float, and the buffer starts from a known level.
-xvh   vcm  pd   vdiv  avss  sg13_hv_nmos w=1u   l=0.45u ng=1
+* In power-down vcm rests at VREFN, so its 10 pF and the switches on it no
+* longer float and the buffer starts from a known level. The switch goes to
+* the pin rather than to the idle string, whose 250 kohm would take 2.5 us to
+* bring vcm along after a supply ramp, and its 4 um length keeps the charge
+* that PD returns to VREFN under 40 uA. It carries only vcm's leakage.
+xvh   vcm  pd   vrefn avss  sg13_hv_nmos w=1u   l=4u    ng=1
 .ends bias
