@@ -76,7 +76,8 @@ xcm   vcm  avss cap_cmim w=82u l=82u                      $ 10 pF
 * In power-down vcm rests at VREFN, so its 10 pF and the switches on it no
 * longer float and the buffer starts from a known level. The switch goes to
 * the pin rather than to the idle string, whose 250 kohm would take 2.5 us to
-* bring vcm along after a supply ramp, and its 4 um length keeps the charge
-* that PD returns to VREFN under 40 uA. It carries only vcm's leakage.
+* bring vcm along after a supply ramp. Its 4 um length holds the current
+* that PD returns to VREFN to 65 uA at most, for under 0.5 us, and it carries
+* only vcm's leakage once vcm has settled.
 xvh   vcm  pd   vrefn avss  sg13_hv_nmos w=1u   l=4u    ng=1
 .ends bias
