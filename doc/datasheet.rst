@@ -65,9 +65,10 @@ and BS maps to d = +1 when high and -1 when low.
 
 PD high holds every bias gate at its rail, opens the bias start-up and the
 VCM divider's top switch, turns the VCM buffer off, stops the phases, clears
-the comparator's latch and resets the sequencer. CLK may keep running in
-power-down, and it drives one gate only. After PD falls, the events follow in
-the order below. Cycle 1 begins at the first rising CLK edge after PD falls.
+the comparator's latch, resets the sequencer and holds both integrators in
+reset. CLK may keep running in power-down, and it drives one gate only. After
+PD falls, the events follow in the order below. Cycle 1 begins at the first
+rising CLK edge after PD falls.
 
 ======  ==============================================================
 cycle   event
@@ -79,17 +80,37 @@ cycle   event
 34.5    VALID rises (N_RUN = 16), 6.53 us after PD at every corner
 ======  ==============================================================
 
-In power-down the integrator outputs drift to a level set by leakage (about
-0.06 V at slow and 3.4 V at fast). While the integrators are in reset, each
-CMFB refreshes a 200 fF capacitor a side besides its 50 fF one, so that its
-charge reaches the converting value within the reset window. The VCM
-buffer settles within 0.95 us of PD falling and holds VCM through the change
-of load between reset and conversion with an output resistance of at most
-2.1 kohm. At release each integrator's output common mode is within 7.5 mV
-of its converting value (the mean at the same phase over the 64 cycles from
-one before VALID), and VCM within 0.19 mV of its own, at every corner. In
-conversion the integrators' common mode moves with their differential output
-by 2.7 to 3.8 mV rms from cycle to cycle.
+In power-down every node of the integrators and of VCM that holds charge is
+set to a level, except int1's sampling bottom plates, which are left to
+leakage between the input and reference switches. The levels are given in
+the table below.
+
+============================  =================================================
+node                          level in power-down
+============================  =================================================
+int1 outputs and summing      AVSS
+int2 outputs and summing      VCM
+VCM                           VREFN, through a 1 um by 4 um switch
+sampling top plates           VCM (both integrators' phi1 switches held closed)
+int2 sampling bottom plates   VCM
+CMFB Cs and Cr                VCM against vbc at AVSS (their refresh charge)
+CMFB cmc                      AVSS
+============================  =================================================
+
+int1 rests lower than int2 because the sink gates on its cmc take more charge
+from Cc while the bias starts. From these levels each integrator's output
+common mode is within 1 mV of its value at reset release after 6 reset
+cycles at every corner. While the integrators are in reset, each CMFB
+refreshes a 200 fF capacitor a side besides its 50 fF one. The VCM buffer
+settles within 0.72 us of PD falling and holds VCM through the change of
+load between reset and conversion with an output resistance of at most
+2.1 kohm. At release int1's output common mode is within 2.6 mV and int2's
+within 5.2 mV of its converting value (the mean at the same phase over the
+64 cycles from one before VALID), and VCM within 0.21 mV of its own, at every
+corner. The converting value itself moves with the input, because in
+conversion the integrators' common mode follows their differential output,
+by 2.7 to 3.8 mV rms from cycle to cycle, so the reset state cannot come
+within 1 mV of it.
 
 3.3 Corrected mean
 ------------------

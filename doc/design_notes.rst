@@ -481,3 +481,100 @@ schematic unless the extracted layout is named.
        variable
      - the variable is ``kernel``; checked on that run's ``times`` file
 
+
+11 Power-down levels
+====================
+
+The operating-point figures come from a deck that builds the macro as the
+wakeup deck does and runs ``op`` with PD high (extracted int1, the rest
+schematic), at the three CI corners, the six crossings and ff, 3.6 V,
+-40 C, and on two grids of 36 and 24 conditions (the six process and
+passives pairings at 3.0 and 3.6 V and -40, 27 and 105 C, then at 3.15 and
+3.45 V and -20 and 60 C). The reset-cycle counts come from the same deck
+run to 4.3 us, which covers the 16 reset cycles, and count the cycles until
+the common mode at the end of each phi1 stays within 1 mV of its value at
+release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - the operating point with PD high fell back to the transient one at
+       ss, 3.0 V, 105 C and needed source stepping at fast and at ff, 3.6 V,
+       105 C with wcs passives; on the two grids 24 of 60 conditions fell
+       back and 3 more needed source stepping
+     - the integrator outputs and summing nodes, the sampling and CMFB
+       plates and VCM were held only by leakage and the 1 Tohm node shunts,
+       and the co-simulated sequencer starts its outputs at 0, so the
+       integrator reset was open at the operating point as well
+     - the shifted PD also asserts the integrator reset; in power-down
+       int1's outputs rest at avss, int2's outputs, int2's sampling bottom
+       plates and VCM at VREFN, ota2's tail, folding and source nodes at
+       avss, and phi1 of both integrators is held high. Every one of the ten
+       conditions then converges by gmin stepping alone, and 3 of the 60
+       grid conditions fall back (all ss, at 27 C or below)
+   * - each change of the power-down circuit moved the condition that fell
+       back: ss, 3.6 V, -40 C with only the outputs and VCM defined; ss,
+       3.0 V, -40 C with bcs passives once phi1 was held; the slow corner
+       itself with VCM switched to VREFN through a 0.45 um switch, which
+       voided a wakeup run at slow
+     - at ss, where leakage is negligible beside the node shunts, the path
+       of gmin stepping depends on small changes of the netlist; clkgen
+       alone and one lsup alone already need gmin stepping at every corner,
+       so no whole-macro operating point converges without it
+     - ota2's stack nodes defined and the VCM switch lengthened to 4 um;
+       every variant was checked at the ten conditions before a wake-up run
+   * - int1's common mode ended the first phi1 1.29 V above its value at
+       release at fast with its outputs resting at VREFN, and needed 8
+       cycles (short wake-up deck, fast)
+     - int1's cmc carries about 350 fF of sink gates, which take charge
+       from Cc while cmc rises from its power-down clamp at avss, so int1
+       comes out of power-down railed high
+     - int1's outputs rest at avss, which left 38 to 225 mV after the first
+       cycle
+   * - int2's error after the first cycle changed sign with the corner
+       (-360 mV at tt and slow, +913 mV at fast, 6 and 7 cycles)
+     - the CMFB capacitors' plates floated between open switches, and
+       leakage set them (top plates at 0.09 V at tt and 1.95 V at fast), so
+       the first phi2 shared a charge that depended on the corner
+     - phi1 held high in power-down, so Cs and Cr rest at their refresh
+       charge (vcm at VREFN against vbc at avss) and the sampling top plates
+       at vcm. In the wakeup runs at tt, slow and fast int2 then ends the
+       first cycle 22 to 155 mV and int1 282 to 321 mV above its value at
+       release, and neither needs more than 6 cycles; the short deck gave
+       the same at ff, 3.6 V, -40 C and ss, 3.0 V, 105 C
+   * - a 1 pF boost capacitor a side in int2, refreshed and shared only
+       while rst is high, made int2 worse: 1.37 V low after the first cycle
+       at tt, slewing for four cycles at fast, 6 to 8 cycles, and its reset
+       common mode 24 to 36 mV higher (short wake-up deck, tt, slow, fast)
+     - ota2 slews into the extra load, and the boost path's switches move
+       the reset equilibrium, from which the common mode would drift after
+       release
+     - rejected
+   * - with VCM held through the idle divider string the startup bench read
+       63 nA in power-down at tt, against 0.7 nA before
+     - VCM's 10 pF was still charging through the string's 250 kohm 5 us
+       after the supply ramp
+     - the switch goes to the VREFN pin, 1 um by 4 um, so that the charge
+       VCM returns when PD is asserted flows at 65 uA at most (fast); the
+       startup bench then reads 0.88 nA at tt
+   * - no reset count brings either integrator within 1 mV of its converting
+       common mode (wakeup, tt, slow and fast): the reset state sits 1.6 to
+       2.6 mV (int1) and 3.8 to 5.2 mV (int2) above it, and sat 3.5 and
+       6.5 mV above it at tt before these changes
+     - in conversion the common mode follows the differential output
+       (design review X6), so the converting mean depends on the input
+     - open; the reset cycles are counted to 1 mV of the value at release,
+       which both integrators hold after 6 cycles at every corner
+   * - the power-down current at fast rose by 11 nA, from 0.563 to
+       0.574 uA (powerdown, fast), more than the few nA aimed at
+     - leakage that used to charge the floating nodes toward AVDD now flows
+       through the new switches: 1.6 nA from each int1 output, 1.6 nA from
+       each of ota2's source nodes, 0.9 nA from ota2's tail and 1.2 nA from
+       VCM into VREFN
+     - open; ota2's source-node switches are kept, because without them the
+       slow corner needed source stepping and 4 of the 60 grid conditions
+       fell back
