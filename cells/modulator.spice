@@ -16,7 +16,9 @@ xint2 y1p y1n vrefp vrefn vcm y2p y2n phi1h phi1hb phi1d phi1db phi2 phi2b phi2d
 
 * phi1 held high in power-down
 * The top plates then rest at vcm and the CMFB capacitors at their refresh
-* charge, so nothing that the first phase shares is left to leakage.
+* charge when the first phase starts. The gate delays phi1 by 0.4 to 0.5 ns,
+* which leaves 1.0 ns (fast) before phi1d falls, so a shorter phi1d fall
+* delay in clkgen must keep that order.
 xhpa  hpt    phi1   avdd   avdd sg13_hv_pmos w=20u l=0.4u  ng=4
 xhpb  phi1hb pd     hpt    avdd sg13_hv_pmos w=20u l=0.4u  ng=4
 xhna  phi1hb phi1   avss   avss sg13_hv_nmos w=4u  l=0.45u ng=2

@@ -490,9 +490,10 @@ wakeup deck does and runs ``op`` with PD high (extracted int1, the rest
 schematic), at the three CI corners, the six crossings and ff, 3.6 V,
 -40 C, and on two grids of 36 and 24 conditions (the six process and
 passives pairings at 3.0 and 3.6 V and -40, 27 and 105 C, then at 3.15 and
-3.45 V and -20 and 60 C). The reset-cycle counts come from the same deck
-run to 4.3 us, which covers the 16 reset cycles, and count the cycles until
-the common mode at the end of each phi1 stays within 1 mV of its value at
+3.45 V and -20 and 60 C). The reset-cycle counts come from the wakeup runs
+and from a copy of the wakeup deck that stops at 4.3 us, after the 16 reset
+cycles. They count the cycles from the first phase after enable until the
+common mode at the end of each phi1 stays within 1 mV of its value at
 release.
 
 .. list-table::
@@ -543,7 +544,7 @@ release.
      - phi1 held high in power-down, so Cs and Cr rest at their refresh
        charge (vcm at VREFN against vbc at avss) and the sampling top plates
        at vcm. In the wakeup runs at tt, slow and fast int2 then ends the
-       first cycle 22 to 155 mV and int1 282 to 321 mV above its value at
+       first cycle 22 to 155 mV and int1 281 to 321 mV above its value at
        release, and neither needs more than 6 cycles; the short deck gave
        the same at ff, 3.6 V, -40 C and ss, 3.0 V, 105 C
    * - a 1 pF boost capacitor a side in int2, refreshed and shared only
