@@ -516,7 +516,9 @@ release.
        plates and VCM at VREFN, ota2's tail, folding and source nodes at
        avss, and phi1 of both integrators is held high. Every one of the ten
        conditions then converges by gmin stepping alone, and 3 of the 60
-       grid conditions fall back (all ss, at 27 C or below)
+       grid conditions fall back (all ss, at 27 C or below). The wakeup
+       crossing at ss, 3.0 V, 105 C, voided before, runs through with every
+       row met
    * - each change of the power-down circuit moved the condition that fell
        back: ss, 3.6 V, -40 C with only the outputs and VCM defined; ss,
        3.0 V, -40 C with bcs passives once phi1 was held; the slow corner
