@@ -116,6 +116,20 @@ def converting(time, value, instant, valid_at, period, cycles=WINDOW):
     return sample(time, value, instants)
 
 
+def fall_lead(time, early, late, threshold, start, stop):
+    """Least time by which each fall of late in [start, stop] follows the nearest fall of early.
+
+    A fall of late ahead of the nearest fall of early reads below zero.
+    """
+    early_falls = crossings(time, early, threshold, rising=False)
+    late_falls = crossings(time, late, threshold, rising=False)
+    late_falls = late_falls[(late_falls >= start) & (late_falls <= stop)]
+    if late_falls.size == 0 or early_falls.size == 0:
+        raise WaveError("no fall of either signal in the window")
+    nearest = np.abs(late_falls[:, None] - early_falls[None, :]).argmin(axis=1)
+    return float(np.min(late_falls - early_falls[nearest]))
+
+
 def drift(time, value, release, valid_at, period, cycles=WINDOW):
     """Value at the reset release less its converting value, the spread and the converting value.
 

@@ -14,7 +14,7 @@ from .waves import WaveError, read_wrdata, sample
 # Currents are those drawn from each source, so positive when it supplies.
 COLUMNS = ["pd", "valid", "clk", "bs", "y1p", "y1n", "refp_src", "refn_src", "avdd_src", "dvdd_src",
            "iavdd", "idvdd", "irefp", "irefn", "phi1", "phi2", "phi2d", "q", "enable",
-           "y2p", "y2n", "vcm", "rst", "pd_a"]
+           "y2p", "y2n", "vcm", "rst", "pd_a", "phi1h", "phi1d"]
 PERIOD = 1 / 5.12e6
 SETTLED_BEFORE = 5e-9
 
@@ -74,12 +74,14 @@ def figures(folder, dvdd, avdd):
     narrowest = min(measure.high_times(time, waves[name], analog, enable_at[0], valid_at).min()
                     for name in ("phi1", "phi2"))
     margin = measure.decision_margin(time, waves["phi2d"], waves["q"], analog, valid_at, stop)
+    sample_order = measure.fall_lead(time, waves["phi1h"], waves["phi1d"], analog, valid_at, stop)
 
     pd_at = valid_at - valid_s
     pd_low = waves["pd_a"][time < pd_at].min()
 
     return [("valid_us", valid_s * 1e6), ("cmean", cmean), ("bit_mean", bit_mean), ("active_mw", power * 1e3),
             ("iref_ua", reference_current * 1e6), ("min_phase_ns", narrowest * 1e9), ("q_after_phi2d_ns", margin * 1e9),
+            ("phi1d_after_phi1_ns", sample_order * 1e9),
             *release_state(time, waves, analog, pd_at, first_phase(time, waves, digital, analog, pd_at), valid_at),
             ("pd_shifted_min_v", pd_low), *run_usage(folder / "run.log"),
             ("points_per_cycle", points_per_cycle(time, valid_at))]

@@ -61,6 +61,7 @@ xtop avdd 0 dvdd 0 vinp vinn vrefp vrefn clk pd bs valid ashdelta
 + i(vavdd) i(vdvdd) i(vrefp) i(vrefn)
 + v(xtop.xmod.y1p) v(xtop.xmod.y1n) v(xtop.phi1) v(xtop.phi2) v(xtop.phi2d) v(xtop.q) v(xtop.enable)
 + v(xtop.xmod.y2p) v(xtop.xmod.y2n) v(xtop.vcm) v(xtop.rst_a) v(xtop.pd_a)
++ v(xtop.xmod.phi1h) v(xtop.phi1d)
 
 .control
 set num_threads=1
@@ -96,8 +97,10 @@ let y2n = v(xtop.xmod.y2n)
 let vcm = v(xtop.vcm)
 let rst = v(xtop.rst_a)
 let pd_a = v(xtop.pd_a)
+let phi1h = v(xtop.xmod.phi1h)
+let phi1d = v(xtop.phi1d)
 set wr_singlescale
 set wr_vecnames
-wrdata wakeup.dat pd valid clk bs y1p y1n refp_src refn_src avdd_src dvdd_src iavdd idvdd irefp irefn phi1 phi2 phi2d q enable y2p y2n vcm rst pd_a
+wrdata wakeup.dat pd valid clk bs y1p y1n refp_src refn_src avdd_src dvdd_src iavdd idvdd irefp irefn phi1 phi2 phi2d q enable y2p y2n vcm rst pd_a phi1h phi1d
 .endc
 .end

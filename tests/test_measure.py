@@ -251,3 +251,26 @@ def test_reset_cycles_need_a_phase_before_the_release():
     time = np.linspace(0, 30e-6, 30001)
     with pytest.raises(WaveError):
         measure.reset_cycles(time, time, 5e-6, 6e-6, 1e-6)
+
+
+@pytest.mark.parametrize("leads", [(1.0e-9, 1.6e-9), (1.6e-9, 1.0e-9)])
+def test_fall_lead_takes_the_least(leads):
+    # phi1 falls at 95 ns in each 200 ns cycle, phi1d after it by a lead that
+    # alternates between two values
+    time = np.linspace(0, 2e-6, 400001)
+    early = square(time, 200e-9, 95e-9)
+    late = np.maximum(square(time, 400e-9, 95e-9 + leads[0]), square(time, 400e-9, 95e-9 + leads[1], start=200e-9))
+    assert measure.fall_lead(time, early, late, 0.5, 0, 2e-6) == pytest.approx(1.0e-9, abs=0.02e-9)
+
+
+def test_fall_lead_reads_a_swapped_order_below_zero():
+    time = np.linspace(0, 2e-6, 400001)
+    early = square(time, 200e-9, 96e-9)
+    late = square(time, 200e-9, 95e-9)
+    assert measure.fall_lead(time, early, late, 0.5, 0, 2e-6) == pytest.approx(-1.0e-9, abs=0.02e-9)
+
+
+def test_fall_lead_needs_falls():
+    time = np.linspace(0, 2e-6, 2001)
+    with pytest.raises(WaveError):
+        measure.fall_lead(time, np.zeros_like(time), np.zeros_like(time), 0.5, 0, 2e-6)

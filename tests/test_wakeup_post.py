@@ -60,6 +60,8 @@ def record(folder, cycles=120, valid_cycle=40, decision_delay=0.0, run_cycles=16
         "vcm": 1.5 + VCM_STEP * settling,
         "rst": np.where(time < reset_at, avdd, 0.0),
         "pd_a": np.where(time < RELEASE - 0.5 * PERIOD, avdd - 0.2, 0.0),
+        "phi1h": square(time, PERIOD, 0.45 * PERIOD, start=RELEASE) * avdd,
+        "phi1d": square(time, PERIOD, 0.45 * PERIOD + 1.5e-9, start=RELEASE) * avdd,
     }
     names = list(columns)
     table = np.column_stack([time] + [columns[name] for name in names])
@@ -79,6 +81,7 @@ def test_figures_of_a_known_record(tmp_path):
     assert figures["iref_ua"] == pytest.approx(50.0, rel=1e-6)
     assert figures["min_phase_ns"] == pytest.approx(0.44 * PERIOD * 1e9, abs=0.5)
     assert figures["q_after_phi2d_ns"] == pytest.approx(0.05 * PERIOD * 1e9 + 10 - 0.5, abs=0.5)
+    assert figures["phi1d_after_phi1_ns"] == pytest.approx(1.5, abs=0.05)
     assert figures["cpu_s"] == 123.5
     assert figures["time_points"] == 40123
     assert figures["rejected_points"] == 1234
