@@ -19,12 +19,13 @@ wakeup: power-down release to valid and corrected mean, whole circuit
 .param to_valid = 34
 .csparam tstop = {release + (to_valid + 66) * period}
 
-* Every node gets 1 Tohm to ground, so that the top plates and latches
-* isolated in power-down do not leave the operating point singular. The
-* operating point of the whole macro converges only at the default reltol.
-* KLU solves the extracted int1's larger matrix about a tenth faster than
-* the default solver.
-.options rshunt=1e12 reltol=1e-3 klu
+* Every node gets 10 Gohm to ground. Stack nodes between off devices are
+* held by femtoamperes of leakage when cold, and with 1 Tohm the operating
+* point with PD high failed every stepping method at slow. The operating
+* point of the whole macro converges only at the default reltol. KLU solves
+* the extracted int1's larger matrix about a tenth faster than the default
+* solver.
+.options rshunt=1e10 reltol=1e-3 klu
 
 * supplies through 1 ohm
 vavdd avdd_src 0 {vdd}
