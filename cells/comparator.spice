@@ -21,6 +21,12 @@ xin2  pn   inn  tail avss sg13_hv_nmos w=8u   l=1u  ng=2
 xld1  pm   pm   avdd avdd sg13_hv_pmos w=2u   l=1u
 xld2  pn   pn   avdd avdd sg13_hv_pmos w=2u   l=1u
 
+* Each load keeps a 2 uA bleed, so that the side cut off by a large input
+* still has a defined level. Without it the StrongARM's precharge kicks that
+* output 0.7 V above AVDD, where it floats on the load's drain junction.
+xbl1  pm   nb   avss avss sg13_hv_nmos w=0.8u l=2u             $ 2 uA
+xbl2  pn   nb   avss avss sg13_hv_nmos w=0.8u l=2u
+
 * ----------------------------------------------------------------------------
 * StrongARM latch, evaluates while clk is high
 * ----------------------------------------------------------------------------
