@@ -22,10 +22,12 @@ wakeup: power-down release to valid and corrected mean, whole circuit
 * Every node gets 10 Gohm to ground. Stack nodes between off devices are
 * held by femtoamperes of leakage when cold, and with 1 Tohm the operating
 * point with PD high failed every stepping method at slow. The operating
-* point of the whole macro converges only at the default reltol. KLU solves
-* the extracted int1's larger matrix about a tenth faster than the default
-* solver.
-.options rshunt=1e10 reltol=1e-3 klu
+* point of the whole macro converges only at the default reltol. ngspice's
+* own sparse solver, not KLU: with KLU gmin stepping failed at ss, 3.6 V,
+* -40 C once the comparator had its bleed, and the sparse solver converges
+* by gmin stepping at every corner and crossing, in the same time points
+* and about a tenth more time.
+.options rshunt=1e10 reltol=1e-3
 
 * supplies through 1 ohm
 vavdd avdd_src 0 {vdd}
@@ -66,9 +68,11 @@ xtop avdd 0 dvdd 0 vinp vinn vrefp vrefn clk pd bs valid ashdelta
 
 .control
 set num_threads=1
-* ngspice holds trtol at 1 while the deck has XSPICE devices. Its own default
-* of 7 runs through since clkgen's delays have no slow ramps.
-set xtrtol=7
+* ngspice holds trtol at 1 while the deck has XSPICE devices. 7, its own
+* default, runs through since clkgen's delays have no slow ramps, but moved
+* the state at release by 0.55 mV from the run at 1 (fast); 5 holds every
+* figure within 0.32 mV of it at tt and fast in 37,600 points.
+set xtrtol=5
 * The steps crowd after each CLK edge, so the largest step only paces the
 * quiet rest of each phase.
 tran 1n $&tstop 0 5n
