@@ -156,9 +156,10 @@ let high = v(vsup)
 set highv = $&high
 
 * cmc level that puts the open-loop output common mode at vcm, swept down
-* because a first point at 0.5 V can converge only through the transient
-* fallback
-dc vcmcb 1.1 0.5 -2m
+* from 1.0 V: a first point at 0.5 V converges only through the transient
+* fallback, and so does one at 1.1 V at ff, 3.0 V, 105 C, where the sweep
+* then followed a railed branch. The level lies between 0.81 and 0.92 V.
+dc vcmcb 1.0 0.5 -2m
 meas dc cmc_coarse when v(olp)=1.5
 let lo = cmc_coarse - 3m
 let hi = cmc_coarse + 3m
