@@ -39,8 +39,12 @@ xo3   ib3 vn  avss  avss  sg13_hv_nmos w=4u   l=4u ng=2
 * start-up
 * ----------------------------------------------------------------------------
 * The weak pull-up is switched off by pd, so the start-up draws nothing in
-* power-down and about 0.5 uA while running.
-xsw   kick pd   avdd  avdd  sg13_hv_pmos w=0.5u l=100u ng=1 $ weak pull-up
+* power-down and about 0.5 uA while running. Its long device keeps its gate
+* at avss and a short switch takes pd: with pd on the 50 um2 gate itself, a
+* 1 ns PD edge drove the device's well 1.2 V above AVDD through the gate's
+* capacitance, and kick followed to 3.7 V onto its drain junction.
+xsw   kick avss kw    avdd  sg13_hv_pmos w=0.5u l=100u ng=1 $ weak pull-up
+xsp   kw   pd   avdd  avdd  sg13_hv_pmos w=0.5u l=0.45u ng=1 $ off in power-down
 xsx   kick pd   avss  avss  sg13_hv_nmos w=0.5u l=0.45u ng=1
 xss   kick vn   avss  avss  sg13_hv_nmos w=2u   l=1u ng=1   $ releases the kick
 xsk   vp   kick avss  avss  sg13_hv_nmos w=0.5u l=4u ng=1   $ kick, about 15 uA peak
