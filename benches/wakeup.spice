@@ -19,15 +19,16 @@ wakeup: power-down release to valid and corrected mean, whole circuit
 .param to_valid = 34
 .csparam tstop = {release + (to_valid + 66) * period}
 
-* Every node gets 10 Gohm to ground. Stack nodes between off devices are
-* held by femtoamperes of leakage when cold, and with 1 Tohm the operating
-* point with PD high failed every stepping method at slow. The operating
-* point of the whole macro converges only at the default reltol. ngspice's
-* own sparse solver, not KLU: with KLU gmin stepping failed at ss, 3.6 V,
-* -40 C once the comparator had its bleed, and the sparse solver converges
-* by gmin stepping at every corner and crossing, in the same time points
-* and about a tenth more time.
-.options rshunt=1e10 reltol=1e-3
+* Every node gets 5 Gohm to ground, at most 0.72 nA. Stack nodes between off
+* devices are held by femtoamperes of leakage when cold, and with 1 Tohm the
+* operating point with PD high failed every stepping method at slow; with
+* 10 Gohm it still failed at ss, 3.6 V, -40 C, with KLU once the comparator
+* had its bleed and with ngspice's own sparse solver once the start-up had
+* its switch. With 5 Gohm and the sparse solver it converges by gmin
+* stepping at every corner and crossing. The sparse solver takes the same
+* time points as KLU and about a tenth more time. The operating point of the
+* whole macro converges only at the default reltol.
+.options rshunt=5e9 reltol=1e-3
 
 * supplies through 1 ohm
 vavdd avdd_src 0 {vdd}
