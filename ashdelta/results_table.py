@@ -15,6 +15,7 @@ ROWS = [
     ("powerdown_current", "power-down current, CLK running", "at most 2 uA", 3, WHOLE + ", kit-cell sequencer",
      "powerdown"),
     ("valid_time", "PD release to VALID", "at most 20 us (10 us stretch)", 2, WHOLE, "wakeup"),
+    ("valid_time_project", "PD release to VALID", "at most 3.0 us (own)", 2, WHOLE, "wakeup"),
     ("corrected_mean", "corrected mean at x = 0.3, untrimmed", "0.28 to 0.32", 4, WHOLE, "wakeup"),
     ("model_agreement", "model's corrected mean less the transistors'", "within 0.01", 4,
      "model and " + WHOLE, "wakeup"),
@@ -49,11 +50,19 @@ ROWS = [
     ("int2_state_at_release", "int2 common mode at release against conversion", "at most 10 mV (own)", 1,
      WHOLE, "wakeup"),
     ("vcm_at_release", "VCM at release against conversion", "at most 1 mV (own)", 2, WHOLE, "wakeup"),
+    ("int1_reset_cycles", "reset cycles of int1's common mode to 1 mV", "at most 6 (own)", 0, WHOLE, "wakeup"),
+    ("int2_reset_cycles", "reset cycles of int2's common mode to 1 mV", "at most 6 (own)", 0, WHOLE, "wakeup"),
+    ("sampling_order", "phi1d falling after the integrators' held phi1", "at least 0.5 ns (own)", 2, WHOLE,
+     "wakeup"),
+    ("time_points", "accepted time points of the wake-up run", "at most 40000 (own)", 0, WHOLE, "wakeup"),
+    ("clkgen_gap", "non-overlap gap, -40 and 105 C", "at least 2 ns (own)", 2, "schematic", "clkgen"),
+    ("clkgen_phase", "phase with the shifters' duty distortion, -40 and 105 C", "at least 90 ns (own)", 1,
+     "schematic", "clkgen"),
     ("vcm_buffer_rout", "VCM buffer DC output resistance", "at most 2.5 kohm (own)", 2, "schematic",
      "vcm_buffer"),
     ("vcm_buffer_margin", "VCM buffer loop phase margin into 10 pF", "at least 45 deg (own)", 1, "schematic",
      "vcm_buffer"),
-    ("vcm_buffer_settle", "VCM within 0.5 mV after PD release", "at most 2.08 us (own)", 2, "schematic",
+    ("vcm_buffer_settle", "VCM within 0.5 mV after PD release", "at most 1.17 us (own)", 2, "schematic",
      "vcm_buffer"),
     ("vcm_divider_current", "VCM divider current from VREFP", "at most 4 uA (own)", 2, "schematic",
      "vcm_buffer"),
@@ -98,7 +107,8 @@ def cell(values, row, corner, digits):
 
 LOW_IS_WORSE = {"ota1_gain", "ota1_phase_margin", "ota2_phase_margin", "ota2_range", "bias_current", "sndr",
                 "phase_width", "decision_before_feedback", "flow_slack_slow", "flow_slack_fast",
-                "flow_clk_fanout", "corrected_mean", "vcm_buffer_margin"}
+                "flow_clk_fanout", "corrected_mean", "vcm_buffer_margin", "sampling_order", "clkgen_gap",
+                "clkgen_phase"}
 
 
 def rst(values, run):

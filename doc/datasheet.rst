@@ -76,8 +76,8 @@ cycle   event
 0       PD falls, the bias starts without a clock (0.4 us)
 2.5     enable rises on a falling CLK edge and the phases start; the
         integrators are held in reset (Cint shorted)
-18.5    reset released (N_RST = 16)
-34.5    VALID rises (N_RUN = 16), 6.53 us after PD at every corner
+11.5    reset released (N_RST = 9)
+12.5    VALID rises (N_RUN = 1), 2.24 us after PD at every corner
 ======  ==============================================================
 
 In power-down every node of the integrators and of VCM that holds charge is
@@ -100,8 +100,10 @@ CMFB cmc                      AVSS
 int1 rests lower than int2 because the sink gates on its cmc take more charge
 from Cc while the bias starts. From these levels each integrator's output
 common mode is within 1 mV of its value at reset release after 6 reset
-cycles at every corner. While the integrators are in reset, each CMFB
-refreshes a 200 fF capacitor a side besides its 50 fF one. The VCM buffer
+cycles at every corner, so N_RST = 9 keeps half again over it; the bias
+start (0.4 us) and VCM's settling (below) end earlier. While the
+integrators are in reset, each CMFB refreshes a 200 fF capacitor a side
+besides its 50 fF one. The VCM buffer
 settles within 0.72 us of PD falling and holds VCM through the change of
 load between reset and conversion with an output resistance of at most
 2.1 kohm. At release int1's output common mode is within 2.6 mV and int2's
@@ -248,13 +250,13 @@ topology and its current at tt from its own bench (schematic).
      - NMOS 6/0.45 um and PMOS 16/0.4 um, Ron at most 644 ohm over 0.6 to 2.4 V at slow
      - none
    * - comparator
-     - NMOS preamplifier (gain about 4), StrongARM latch on phi1, NOR SR latch cleared by PD
-     - 43 uA
+     - NMOS preamplifier (gain about 4) with a 2 uA bleed in each load, StrongARM latch on phi1, NOR SR latch cleared by PD
+     - 48 uA
    * - bias
      - beta multiplier with rppd (5 uA a branch), three 10 uA sinks, start-up off in PD; a 3 uA rppd divider across the references, off at its top in PD, and a unity-gain buffer (NMOS pair 160/1 um, 45 uA) driving the 10 pF VCM capacitor, off in PD
      - 88 uA from AVDD, 3.2 uA from VREFP into the divider
    * - clkgen
-     - enable retimed on both clock edges, NOR3 non-overlap gates, delayed phases, two-stage drivers
+     - enable retimed on both clock edges, NOR3 non-overlap gates, delayed phases from chains of inverters loaded by MOS gates (seven stages for each fall delay, ten for each gap), every edge within 0.31 ns at slow, two-stage drivers
      - dynamic
    * - dacsel
      - interlocked NAND3 selects with drivers
@@ -275,16 +277,16 @@ topology and its current at tt from its own bench (schematic).
 The sequencer (``rtl/wake_seq.sv``) takes PD as its asynchronous reset,
 releases it through a two-flop synchroniser on the gated clock and changes
 its enables on the falling CLK edge. Its counts N_RST and N_RUN are
-parameters (16 each). The CLK pin reaches one gate only, which stops the
+parameters (9 and 1). The CLK pin reaches one gate only, which stops the
 clock in power-down.
 
 The logic bench (``benches/logic.sh``) runs two testbenches in Icarus. The
-first drives six sequencers (N_RST, N_RUN of 16/16, 1/1, 1/5, 5/1, 3/3 and
-3/5) against a reference model that counts falling edges of the gated clock
+first drives seven sequencers (N_RST, N_RUN of 9/1, 16/16, 1/1, 1/5, 5/1,
+3/3 and 3/5) against a reference model that counts falling edges of the gated clock
 since PD fell, through whole wake-ups, PD asserted in every state in either
 CLK level, PD pulses from 0.1 ns to almost half a cycle, and CLK stopped high
 or low for up to 3 us. It compares every output after every CLK and PD edge
-(about 238,000 checks). The second starts every flop of the RTL (at two
+(266,156 checks). The second starts every flop of the RTL (at two
 count settings) and of the synthesised gate netlist at random 0, 1 or X, from
 300 fixed seeds, asserts PD, and counts outputs still unknown after it. The
 flow bench (``benches/flow.sh``) takes the RTL through the kit's stock

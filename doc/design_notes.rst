@@ -662,3 +662,193 @@ release.
      - open; ota2's source-node switches are kept, because without them the
        slow corner needed source stepping and 4 of the 60 grid conditions
        fell back
+
+13 Whole circuit after the clock and power-down repairs
+=======================================================
+
+The rows below were met once the rebuilt clkgen (section 11), the power-down
+levels (section 12) and the sequencer counts of 9 and 1 were put together.
+The operating-point checks use a deck that builds the macro as the wakeup
+deck does and runs ``op`` with PD high, at the three CI corners and the seven
+crossings, and on the grid of section 12. The wake-up runs are ``signoff
+sim`` runs of the wakeup bench (extracted int1, the rest schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - the wakeup run at slow was voided: its operating point with PD high
+       failed dynamic and true gmin stepping and source stepping, and the
+       transient fallback stopped with "timestep too small"
+     - stack nodes between off devices (the shifters' reference branches,
+       the comparator's preamplifier and StrongARM tail, the VCM buffer's
+       tail) are held by femtoamperes of leakage when cold, so the 1 Tohm
+       node shunts set them and the matrix is ill-conditioned. Which
+       condition failed moved with every change of the netlist: with 100
+       Gohm shunts slow passed and ss, 3.0 V, -40 C with bcs passives fell
+       back, and with the old clkgen in the same circuit ss, 3.6 V, -40 C
+       with bcs passives fell back. Option changes alone (``itl1``,
+       ``gminsteps``, ``srcsteps``, ``gmin``) did not help
+     - 10 Gohm node shunts in the wakeup deck, as the block benches have:
+       every CI corner and every crossing then converges by gmin stepping.
+       On the grid of section 12, 56 of 60 conditions converge by gmin
+       stepping, one needs source stepping and three fall back (ss at
+       -40 C or -20 C). The shunts draw at most 0.36 nA a node, which
+       droops a held node by about 1 mV over the 64 converting cycles; the
+       powerdown deck keeps 1 Tohm, because its figure counts them
+   * - with the 10 Gohm shunts the wakeup run at slow stopped with
+       "timestep too small" at 7.644 us, 26.7 ns after a falling CLK edge,
+       at xtrtol 7 (a copy of the slow deck from 7.55 us with every node
+       saved)
+     - with int2 0.58 V apart, the cut-off side of the comparator's
+       preamplifier (pm) carries no current, and the StrongARM's precharge
+       at the end of phi1 kicked it to 3.71 V, 0.7 V above AVDD, where it
+       floated on its load's drain junction. As int2 integrated, pm fell
+       from the junction's knee with 3 ns steps and Newton failed there
+     - a 2 uA bleed in each preamplifier load from the comparator's own
+       bias (off in power-down). pm and pn then stay below 3.06 V, and the
+       same copy ran through to 9 us in 17,824 points
+   * - after the bleed, the operating point with PD high at ss, 3.6 V,
+       -40 C failed gmin and source stepping and fell back to the transient
+       one (operating-point deck, KLU)
+     - KLU's pivoting on the ill-conditioned matrix: the same deck with
+       ngspice's own sparse solver converged by gmin stepping, as did KLU
+       with 5 Gohm shunts; on the grid of section 12 the sparse solver left
+       1 of 60 conditions to the fallback (ff, 3.15 V, 60 C) and KLU with
+       5 Gohm 4
+     - the wakeup deck solves with the sparse solver: all ten conditions
+       converged by gmin stepping, and the tt run took the same 32,513 time
+       points and 167,010 iterations as with KLU, with every figure within
+       0.0001 mV, in about a tenth more time. After the start-up's switch
+       (below) ss, 3.6 V, -40 C fell back again with the sparse solver, and
+       with 5 Gohm shunts all ten conditions converge by gmin stepping
+       (with ``pivrel=1e-2`` instead, three needed source stepping); the
+       deck keeps 5 Gohm, at most 0.72 nA a node
+   * - at ``xtrtol=7`` int1's state at release read 0.92 mV at fast against
+       0.37 mV at trtol 1, 0.55 mV apart against the 0.5 mV allowed (the
+       wakeup runs at tt and fast at both tolerances); the corrected means
+       agreed within 0.00001
+     - both runs take the same decisions; the larger steps leave a charge
+       error of 0.3 to 0.6 mV on the integrators' common mode in the reset
+       cycles, which the switched CMFB keeps, within the 1.5 mV that reltol
+       allows at 1.5 V. The converting mean moves with it, so the figure is
+       the difference of two shifted values
+     - three attempts, each at tt and fast against the trtol-1 runs: xtrtol
+       7 (worst 0.55 mV, int1 at fast, 32,513 to 32,529 points), 6 (worst
+       0.63 mV, int2 at fast, 34,670 to 35,009 points) and 5 (worst 0.31 mV,
+       int2 at tt, 37,496 to 37,629 points). The deck keeps 5. The table
+       below gives the figures
+   * - the ota1 bench gave no gain or margin at ff, 3.0 V, 105 C with bcs
+       passives (crossing), after meeting it in the round before
+     - the cmc sweep's first point at 1.1 V converged only through the
+       transient fallback, and the sweep followed a railed branch to a cmc
+       level of 0.908 V, where the gain read -0.1 dB
+     - the sweep starts at 1.0 V: every corner and that crossing then
+       converge directly, the level found there is 0.819 V and the gain
+       63.89 dB, as before; the levels lie between 0.81 and 0.92 V
+   * - the startup bench at ss, 3.0 V, -40 C with bcs passives stopped with
+       "timestep too small" on avdd 0.9 ns after PD was asserted again at
+       30 us (crossing; a copy of the deck with every node saved)
+     - the start-up's weak pull-up, a 0.5/100 um PMOS, took pd on its gate:
+       the 1 ns PD edge drove the device's well node 1.2 V above AVDD
+       through the 50 um2 gate's capacitance, and kick followed to 3.7 V
+       onto the drain junction within 0.1 ns
+     - the long device keeps its gate at avss and a 0.5/0.45 um switch in
+       series takes pd; the copy runs through, the start reads 0.39 us
+       there and 0.42, 0.39 and 0.47 us at tt, slow and fast, and the
+       power-down current is unchanged (0.0117, 0.0055 and 0.585 uA)
+   * - signoff refused int1's state at release at slow, 0.085 mV, as a
+       figure that seemed not to be in millivolts
+     - the figure lies under a hundredth of its 10 mV limit
+     - the wakeup bench lists the three state figures as printed in
+       millivolts (``as_printed``)
+
+The figures of the trtol comparison, each from ``signoff sim`` of the wakeup
+bench on the circuit with the comparator's bleed and before the start-up's
+switch (extracted int1, the rest schematic). The runs at trtol 1 and xtrtol 7
+solved with KLU and those at 6 and 5 with the sparse solver, which at tt
+gave the same counts and figures as KLU. The state figures are in mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 13 13 13 13 13 13
+
+   * - run
+     - corner
+     - time points
+     - points a cycle
+     - corrected mean
+     - int1 state
+     - int2 state
+     - VCM state
+   * - trtol 1
+     - tt
+     - 72,676
+     - 951.9
+     - 0.30023
+     - 0.520
+     - 3.030
+     - 0.185
+   * - xtrtol 7
+     - tt
+     - 32,513
+     - 423.9
+     - 0.30024
+     - 0.723
+     - 3.078
+     - 0.191
+   * - xtrtol 6
+     - tt
+     - 34,670
+     - 452.5
+     - 0.30024
+     - 0.926
+     - 3.223
+     - 0.186
+   * - xtrtol 5
+     - tt
+     - 37,496
+     - 489.5
+     - 0.30024
+     - 0.545
+     - 2.716
+     - 0.187
+   * - trtol 1
+     - fast
+     - 71,669
+     - 939.4
+     - 0.30031
+     - 0.374
+     - 3.186
+     - 0.101
+   * - xtrtol 7
+     - fast
+     - 32,529
+     - 424.3
+     - 0.30032
+     - 0.925
+     - 3.395
+     - 0.102
+   * - xtrtol 6
+     - fast
+     - 35,009
+     - 457.1
+     - 0.30032
+     - 0.341
+     - 2.545
+     - 0.102
+   * - xtrtol 5
+     - fast
+     - 37,629
+     - 491.6
+     - 0.30032
+     - 0.135
+     - 2.891
+     - 0.102
+
+Before any of these repairs (commit 4583c34, rppd delays, N_RST and N_RUN of
+16, trtol 1) the wakeup run took 79,390, 82,017 and 76,340 accepted time
+points at tt, slow and fast, 799, 834 and 776 a converting cycle. @@RUNCOUNTS

@@ -310,3 +310,132 @@ last column, on the schematic of every block but the drawn first integrator.
        (at least 45 deg with and without the switched top plates) and
        ``vcm_buffer.settle_us`` (at most 2.08 us, so N_RST exceeds it by
        half again), every corner
+
+4 Review of the reference and bias repairs
+==========================================
+
+Once the reference load was removed, the changed cells, benches and documents
+were read again, with one run of ``.ci/run`` on a clean clone and short runs
+of a copy of the tt wakeup deck. The findings concern the run's cost, the
+clock generator's delays, the wake-up counts and the operating point with PD
+high. The table gives each with its fix and the run that covers it; the
+design notes (sections 11 to 13) give the attempts and figures on the way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Y1
+     - clkgen's four delays were rppd into cmim ramping into minimum
+       inverters; with trtol above 1 the step grew along a ramp, spanned the
+       cascade behind it and failed ("timestep too small" 5.7 ns after a CLK
+       edge at xtrtol 7), so the whole-circuit run took about 800 points a
+       converting cycle at trtol 1
+     - serious
+     - each delay is a chain of inverters loaded by MOS gates (seven fall
+       stages, ten gap stages with a doubled first stage), every edge at
+       most 0.31 ns at slow; the rppd resistors are gone, and the wakeup
+       deck runs at ``xtrtol=7``
+     - project rows ``clkgen_gap`` (at least 2 ns) and ``clkgen_phase`` (at
+       least 90 ns) at every corner and at -40 C and 105 C;
+       ``phase_width`` and ``decision_before_feedback`` in the wake-up run;
+       the wakeup run through at every corner and crossing
+   * - Y2
+     - VALID rose 6.53 us after PD fell (N_RST and N_RUN of 16), three times
+       what the circuit needs
+     - moderate
+     - N_RST = 9 and N_RUN = 1, sized after the power-down levels (Y11):
+       VALID 12.5 cycles after PD, 2.24 us at every corner
+     - project row ``valid_time_project`` (at most 3.0 us) at every corner;
+       the locked valid-time row; the logic bench, the reset test and the
+       flow on the new counts
+   * - Y3
+     - the run's cost was stated in seconds, which moved by 2.5 times with
+       the machine's load
+     - moderate
+     - the wakeup deck runs ``rusage all`` and the wakeup bench prints
+       ``time_points``, ``rejected_points``, ``iterations`` and
+       ``points_per_cycle``; ``cpu_s`` stays as information
+     - project row ``time_points`` (at most 40,000) at every corner
+   * - Y4
+     - the bench's CLK edge ended about 30 ps before the sequencer's output
+       ramps, and ngspice restarted after each at a few picoseconds
+     - minor
+     - the co-simulated sequencer's output delay is 500 ps, so the ramps
+       start 0.2 ns after the CLK edge has ended
+     - the finder's counts before and after (design notes section 11);
+       ``points_per_cycle`` of every wakeup run
+   * - Y5
+     - the operating point with PD high fell back to the transient one at
+       ss, 3.0 V, 105 C, which voided that wake-up crossing
+     - moderate
+     - defined power-down levels for the integrators, VCM and ota2's stack
+       nodes (design notes section 12), 10 Gohm node shunts in the wakeup
+       deck and its operating point solved with ngspice's own sparse
+       solver (section 13)
+     - every wakeup run: ``ashdelta.blocks`` voids a run whose log shows
+       the transient fallback, so a figure exists only where the operating
+       point converged by Newton or gmin stepping; the crossings of ``make
+       crossings``
+   * - Y6
+     - ``scan2.txt`` was committed, the README's table mixed two runs, and
+       the crossings were incomplete, with the startup at ss, 3.0 V, -40 C
+       with bcs passives stopping where PD is asserted again
+     - minor
+     - the file removed; the README and datasheet tables from one green
+       clean-clone CI run, named there; ``make crossings`` on the settled
+       circuit
+     - ``doc/results.rst`` and ``doc/crossings.rst``, each naming its run;
+       open items in ``signoff/pending``
+   * - Y7
+     - int2's common mode started 3.39 V from its converting value at fast,
+       so its CMFB, not the bias or VCM, set the reset count
+     - serious
+     - the wakeup run counts each integrator's reset cycles to within 1 mV
+       of its value at release; the power-down levels start int1 at avss
+       and int2 at VCM, for 6 cycles or fewer at every corner, and N_RST = 9
+       keeps half again over that
+     - project rows ``int1_reset_cycles`` and ``int2_reset_cycles`` (at
+       most 6) at every corner; ``int1_state_at_release``,
+       ``int2_state_at_release`` and ``vcm_at_release``
+   * - Y8
+     - the state at release refused fewer than two cycles between release
+       and VALID, so N_RUN = 1 voided the wakeup rows
+     - serious
+     - the converting value is read over the 64 cycles that follow VALID,
+       whatever N_RUN is
+     - ``tests/test_measure.py`` (the state at release with N_RUN of 0, 1
+       and 2, a record that ends before the window, VALID before the
+       release, and the reset count of a value still moving at release);
+       ``tests/test_wakeup_bench.py`` (the cycles to VALID from the
+       counts); the wakeup run at every corner with N_RUN = 1
+   * - Y9
+     - MOS delays are shortest at ff, 3.6 V, -40 C and longest at ss,
+       3.0 V, 105 C, which no corner ran, and no row held the gap
+     - serious
+     - the chains were sized at both conditions, which the clkgen rows run
+       besides the corners; a crossing at ff, 3.6 V, -40 C with bcs
+       passives runs every bench
+     - ``clkgen_gap`` and ``clkgen_phase`` with ``at = {temp = [-40,
+       105]}``; ``make crossings`` at ``fast_cold_3v6``
+   * - Y10
+     - the time-point budget rested on a diagnostic with both gap delays
+       removed
+     - moderate
+     - the points per converting cycle were counted on the rebuilt clkgen
+       before its depth was fixed, and trtol 1 was compared with xtrtol 7
+       at tt and fast
+     - design notes sections 11 and 13; ``points_per_cycle`` in every
+       wakeup run
+   * - Y11
+     - counts sized while the integrators started from leakage would be
+       sized again once power-down set their levels, and a 2.5 us finder
+       stopped before a short wake-up's release
+     - moderate
+     - the power-down levels first, then the counts; the finder ran 4 us
+     - design notes sections 11 and 12
