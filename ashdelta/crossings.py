@@ -199,7 +199,9 @@ def write(folder, output, command, config=CONFIG):
                   "drawn first integrator and its cells are simulated from their extraction, "
                   "and every other block from its schematic, so a verdict reads \"met\" "
                   "where the bench holds only extracted cells and \"met on the schematic\" "
-                  "where it holds any schematic. The crossings are listed below."),
+                  "where it holds any schematic. The clkgen bench's rows set the temperature "
+                  "to -40 C and 105 C, so at each crossing that bench runs at both in place of "
+                  "the crossing's own. The crossings are listed below."),
         "",
         rst_table(["crossing", "MOS", "AVDD, V", "DVDD, V", "temperature, C", "passives"], corner_rows),
         "",

@@ -101,18 +101,16 @@ int1 rests lower than int2 because the sink gates on its cmc take more charge
 from Cc while the bias starts. From these levels each integrator's output
 common mode is within 1 mV of its value at reset release after 6 reset
 cycles at every corner, so N_RST = 9 keeps half again over it; the bias
-start (0.4 us) and VCM's settling (below) end earlier. While the
+start (at most 0.47 us) and VCM's settling (below) end earlier. While the
 integrators are in reset, each CMFB refreshes a 200 fF capacitor a side
-besides its 50 fF one. The VCM buffer
-settles within 0.72 us of PD falling and holds VCM through the change of
-load between reset and conversion with an output resistance of at most
-2.1 kohm. At release int1's output common mode is within 2.6 mV and int2's
-within 5.2 mV of its converting value (the mean at the same phase over the
-64 cycles from one before VALID), and VCM within 0.21 mV of its own, at every
-corner. The converting value itself moves with the input, because in
-conversion the integrators' common mode follows their differential output,
-by 2.7 to 3.8 mV rms from cycle to cycle, so the reset state cannot come
-within 1 mV of it.
+besides its 50 fF one. The VCM buffer settles within 0.72 us of PD falling
+and holds VCM through the change of load between reset and conversion with an
+output resistance of at most 2.1 kohm. At release int1's output common mode
+is within 0.7 mV and int2's within 2.4 mV of its converting value (the mean
+at the same phase over the 64 cycles after VALID), and VCM within 0.22 mV of
+its own, at every corner. The converting value itself moves with the input,
+because in conversion the integrators' common mode follows their differential
+output, by 2.7 to 4.6 mV rms from cycle to cycle.
 
 3.3 Corrected mean
 ------------------

@@ -848,7 +848,44 @@ gave the same counts and figures as KLU. The state figures are in mV.
      - 0.135
      - 2.891
      - 0.102
+   * - trtol 1, final deck
+     - tt
+     - 72,644
+     - 951.6
+     - 0.30023
+     - 0.216
+     - 2.356
+     - 0.184
+   * - xtrtol 5, final deck
+     - tt
+     - 37,483
+     - 489.3
+     - 0.30024
+     - 0.260
+     - 2.086
+     - 0.186
+   * - trtol 1, final deck
+     - fast
+     - 71,652
+     - 939.2
+     - 0.30031
+     - 0.440
+     - 2.463
+     - 0.098
+   * - xtrtol 5, final deck
+     - fast
+     - 37,559
+     - 490.5
+     - 0.30032
+     - 0.651
+     - 2.352
+     - 0.099
 
 Before any of these repairs (commit 4583c34, rppd delays, N_RST and N_RUN of
 16, trtol 1) the wakeup run took 79,390, 82,017 and 76,340 accepted time
-points at tt, slow and fast, 799, 834 and 776 a converting cycle. @@RUNCOUNTS
+points at tt, slow and fast, 799, 834 and 776 a converting cycle. The final
+deck (5 Gohm shunts, sparse solver, xtrtol 5, the start-up's switch; commit
+11e6173, ``signoff sim`` at each corner) takes 37,483, 37,536 and 37,559, 489
+to 491 a converting cycle, and its runs at tt and fast lie within 0.27 mV of
+the same deck at trtol 1 in every state figure and within 0.00001 in the
+corrected mean (rows "final deck" above).
