@@ -28,10 +28,15 @@ def only_line(lines, first_word):
     return found[0]
 
 
+def pd_cycles():
+    """Cycles from the first release to PD asserted again and to the second release."""
+    asserted = wakeup_bench.to_valid() + ASSERTED_AFTER_VALID
+    return asserted, asserted + ASSERTED_FOR
+
+
 def compose(folder, header, netlist):
     """The wake-up deck with the second power-down and a run longer by the cycles between releases."""
-    asserted = wakeup_bench.to_valid() + ASSERTED_AFTER_VALID
-    released = asserted + ASSERTED_FOR
+    asserted, released = pd_cycles()
     lines = wakeup_bench.compose(folder, header, netlist, later_cycles=released).splitlines()
     lines[0] = TITLE
 

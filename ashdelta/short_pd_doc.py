@@ -6,7 +6,7 @@ import textwrap
 import tomllib
 from pathlib import Path
 
-from . import short_pd_bench
+from . import short_pd_bench, wakeup_post
 from .crossings import CONFIG, LogError, parse_log, rst_table
 
 BENCH = "short_pd"
@@ -76,17 +76,16 @@ def read(log):
 def write(log, output, command, config=CONFIG):
     figures, problem = read(Path(log))
     rows = wakeup_rows(config)
-    period = short_pd_bench.PERIOD
+    period = wakeup_post.PERIOD
+    asserted, released = short_pd_bench.pd_cycles()
 
     def paragraph(words):
         return textwrap.fill(words, 78)
 
     stimulus = [
         ("PD falls, first release", "0", "0"),
-        ("PD rises during conversion", f"{short_pd_bench.ASSERTED_AFTER}",
-         f"{short_pd_bench.ASSERTED_AFTER * period * 1e6:.3f}"),
-        ("PD falls, second release", f"{short_pd_bench.RELEASED_AFTER}",
-         f"{short_pd_bench.RELEASED_AFTER * period * 1e6:.3f}"),
+        ("PD rises during conversion", f"{asserted}", f"{asserted * period * 1e6:.3f}"),
+        ("PD falls, second release", f"{released}", f"{released * period * 1e6:.3f}"),
     ]
 
     text = [

@@ -760,6 +760,13 @@ sim`` runs of the wakeup bench (extracted int1, the rest schematic).
        series takes pd; the copy runs through, the start reads 0.39 us
        there and 0.42, 0.39 and 0.47 us at tt, slow and fast, and the
        power-down current is unchanged (0.0117, 0.0055 and 0.585 uA)
+   * - ``make short-pd`` ran through but wrote no page: the page's writer
+       still read the PD edges from constants that the bench had replaced by
+       counts from the sequencer
+     - the tests built the deck but never the page
+     - the bench and the page take the edges from one function of the
+       counts (17 and 22 cycles after the first release), with a test of
+       the page
    * - signoff refused int1's state at release at slow, 0.085 mV, as a
        figure that seemed not to be in millivolts
      - the figure lies under a hundredth of its 10 mV limit

@@ -286,10 +286,10 @@ last column, on the schematic of every block but the drawn first integrator.
      - moderate
      - a run with PD asserted for 0.98 us during conversion and released
        again
-     - ``make short-pd`` into ``doc/short_powerdown.rst`` (tt): VALID falls
-       0.45 ns after PD, rises again 6.53 us after the second release, the
-       state there reads 3.5, 6.5 and 0.17 mV, and the corrected mean
-       0.30027 against 0.30027 after the first
+     - ``make short-pd`` into ``doc/short_powerdown.rst`` (tt, circuit of
+       commit 11e6173): VALID falls 0.85 ns after PD, rises again 2.24 us after
+       the second release, the state there reads 0.25, 2.09 and 0.19 mV,
+       and the corrected mean 0.30024 against 0.30024 after the first
    * - X10, Z2
      - the whole-circuit run's cost limits drawing more, and the
        configurations ran one after another

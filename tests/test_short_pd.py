@@ -152,3 +152,14 @@ def test_deck_without_pd_source_fails(monkeypatch):
                         lambda *args, later_cycles=0: WAKEUP_DECK.replace("vpd pd_src", "vpulse pd_src"))
     with pytest.raises(blocks.BlockError, match="0 lines starting with vpd"):
         short_pd_bench.compose("folder", "header", "netlist")
+
+
+def test_page_gives_the_pd_edges_from_the_counts(tmp_path, monkeypatch):
+    # VALID 14 cycles after the first release: PD rises 19 cycles after it
+    # (3.711 us) and falls again at 24 (4.688 us)
+    monkeypatch.setattr(short_pd_bench.wakeup_bench, "to_valid", lambda: 14)
+    page = tmp_path / "short_powerdown.rst"
+    short_pd_doc.write(tmp_path / "missing.log", page, "make short-pd")
+    text = page.read_text()
+    assert "19" in text and "3.711" in text and "24" in text and "4.688" in text
+    assert "has not been made yet" in text
