@@ -418,6 +418,10 @@ estimate from .noise, and its jitter a budget figure. The model test of the
 ideal loop reads 70.38 dB from 8 records against 69.7 +- 0.3 dB and is kept
 as a listed miss. The integrators' common mode in conversion follows their
 differential output by about 10 mV a volt, through the CMFB's unequal
-sensing of the two outputs in the drawn cells. The wake-up run's CPU time and
-CI's CPU time are above their budgets (``wakeup_cpu`` and ``ci_cpu`` in
-``signoff/pending``).
+sensing of the two outputs in the drawn cells. In power-down int1's sampling
+bottom plates and ota1's internal nodes are left to leakage. The whole
+macro's operating point with PD high converges by gmin stepping at the three
+corners and the seven crossings, but the condition at which it fails moves
+with small changes of the netlist, and the powerdown bench's operating point
+at ss, 3.0 V, -40 C with bcs passives fell back to the transient one and
+failed (``signoff/pending``).
