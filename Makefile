@@ -79,9 +79,10 @@ pending:
 # crossings, outside CI
 # ----------------------------------------------------------------------------
 # One signoff run a bench and crossing, each in its own folder, so that a run
-# that fails or is stopped leaves the others. The wake-up takes about 55
-# minutes of CPU a crossing, and runs twice more at tt to compare 100 ohm and
-# 1 kohm reference sources.
+# that fails or is stopped leaves the others. The wake-up takes 35,500 to
+# 39,800 accepted time points (18 to 22 minutes of CPU on a loaded machine) a
+# crossing, and runs twice more at tt to compare 100 ohm and 1 kohm reference
+# sources.
 CROSSING_CONFIG  := crossings/ashdelta_crossings.toml
 CROSSINGS        := slow_cold_3v6 slow_hot fast_hot_3v0 slow_bcs fast_wcs fs_cold_3v6 fast_cold_3v6
 CROSSING_BENCHES := ota1 ota2 ota2_range startup cmfb1 cmfb2 settle lsup comparator powerdown clkgen vcm_buffer
@@ -117,7 +118,7 @@ build/crossings/wakeup/tt_ref_1k.log: $(CROSSING_CONFIG) $(wildcard cells/*.spic
 # ----------------------------------------------------------------------------
 # short power-down, outside CI
 # ----------------------------------------------------------------------------
-# PD asserted for about 1 us during conversion at tt, about 70 minutes of CPU.
+# PD asserted for about 1 us during conversion at tt, about 21 minutes of CPU.
 # The page is written from the log even when the run failed, and says so.
 SHORT_PD_LOG := build/short_pd/tt.log
 

@@ -153,17 +153,16 @@ keeps that gain error within 0.1 % at every corner.
 =================
 
 The figures below are from one run of ``.ci/run`` with an empty HOME on a
-clean clone of commit c521954, with the power-down current from ``signoff
-sim`` on the same commit after it, because the powerdown bench did not finish
-within its budget on the shared machine in that run. The first integrator is simulated from its
-extracted layout (Magic's extraction with its fingers merged again) wherever
-a bench holds it, and every other block from its schematic with junction
-areas and estimated wire loads. The wake-up figures are from the whole
-circuit with the sequencer co-simulated in Icarus, DC input at x = 0.3,
-inputs through 500 ohm, references through 100 ohm, CLK and PD through 50 ohm
-with 1 ns edges. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C,
-wcs passives) and fast (ff, 3.6 V, 105 C, bcs passives). Rows that hold at
-one corner only are blank at the others, and "own" marks the project's rows.
+clean clone of commit f92cf4b, in which both configurations ended SIGNOFF
+PASS. The first integrator is simulated from its extracted layout (Magic's
+extraction with its fingers merged again) wherever a bench holds it, and every
+other block from its schematic with junction areas and estimated wire loads.
+The wake-up figures are from the whole circuit with the sequencer co-simulated
+in Icarus, DC input at x = 0.3, inputs through 500 ohm, references through 100
+ohm, CLK and PD through 50 ohm with 1 ns edges. The corners are tt (3.3 V, 27
+C), slow (ss, 3.0 V, -40 C, wcs passives) and fast (ff, 3.6 V, 105 C, bcs
+passives). Rows that hold at one corner only are blank at the others, and
+"own" marks the project's rows.
 
 .. include:: results.rst
 
@@ -176,17 +175,19 @@ at fast on Magic's own extraction with one MOS a finger.
    Wake-up at tt with x = 0.3 (extracted int1, rest schematic, wakeup bench
    of the same CI run, drawn by ``ashdelta/plots.py``).
 
-In that run ``signoff/int1.toml`` ends in SIGNOFF PASS, and
-``signoff/ashdelta.toml`` meets every row but the power-down current, which
-timed out, and catches the four planted faults (a bias start-up slip by
-``bias_current``, ota2's cascode bias by ``sndr``, a synchronous PD in the
-sequencer by ``logic_bench`` and a Cs1 unit with its plates exchanged by
-LVS). The stretch SNDR row (74 dB) lies above the ideal loop (about 69.3 dB
-at 13 kHz) and stays unmet at 69.11 dB. The project's own open items stand in
-``signoff/pending``: the wake-up run's CPU time and CI's CPU time, the rppd
-delays of clkgen, one operating point of the ota2 bench that converges only
-by the transient fallback, and the crossing runs that stopped or were not
-made.
+In that run ``signoff/int1.toml`` and ``signoff/ashdelta.toml`` end in SIGNOFF
+PASS, with every row met, and the four planted faults are caught (a bias
+start-up slip by ``bias_current``, ota2's cascode bias by ``sndr``, a
+synchronous PD in the sequencer by ``logic_bench`` and a Cs1 unit with its
+plates exchanged by LVS). The stretch SNDR row (74 dB) lies above the ideal
+loop (about 69.3 dB at 13 kHz) and stays unmet at 69.07 dB. The clkgen rows
+run each corner at -40 C and 105 C and give the worse. The project's own open
+items stand in ``signoff/pending``: one operating point of the ota2 bench that
+converges only by the transient fallback, the powerdown crossing at ss, 3.0 V,
+-40 C with bcs passives, the operating point between the corners and
+crossings, the power-down levels left to leakage in int1, and the blocks not
+yet drawn. The power-down current at fast is 0.585 uA, 22 nA above its figure
+before the power-down levels were set.
 
 5 Dynamic performance
 =====================
@@ -201,15 +202,16 @@ averaged over 32 records of 2^16 cycles (Blackman window, fixed seeds, about
 figure and each term's share, at every corner, are in the table of
 section 9.
 
-The ideal loop alone (no noise, infinite gain) reads about 69.3 dB at
-13 kHz, where its third harmonic falls in band, so the circuit's terms take
-only a few tenths of a decibel. Each term's share is read by switching that
-term alone off in the same records. The shares are differences of two
-32-record averages and scatter by about 0.2 dB (one standard deviation).
-None of them exceeds 0.35 dB at any corner, so none stands out. ota1's sampled noise is an estimate from
-.noise. It is about 1.5 times the kT/C of Cs1, three times the plan's half,
-but the loop is limited by its quantization noise, and the share of ota1's
-noise stays within the scatter.
+The ideal loop alone (no noise, infinite gain) reads about 69.3 dB at 13 kHz,
+where its third harmonic falls in band, so the circuit's terms take only a few
+tenths of a decibel. Each term's share is read by switching that term alone
+off in the same records. The shares are differences of two 32-record averages
+and scatter by about 0.2 dB (one standard deviation). The largest is kT/C's
+0.40 dB at tt, about two standard deviations of that scatter, and none exceeds
+0.33 dB at slow or fast. ota1's sampled noise is an estimate from .noise. It
+is about 1.5 times the kT/C of Cs1, three times the plan's half, but the loop
+is limited by its quantization noise, and the share of ota1's noise stays
+within the scatter.
 
 .. figure:: sndr_level.png
 
@@ -328,12 +330,12 @@ part                     area, um2   source
 int1                     39,141      drawn (251.5 x 155.6 um)
 ota1 (in int1)           4,783       drawn
 cmfb (in int1)           3,610       drawn
-int2                     11,293      estimate, drawn cmfb and tgate
-bias with 10 pF VCM cap  14,789      estimate
-clkgen                   3,200       estimate
-comparator               804         estimate
-wake_seq                 1,170       estimate from 702 um2 of kit cells
-whole macro              90,132      estimate, with 14 pF of decoupling
+int2                     11,388      estimate, drawn cmfb and tgate
+bias with 10 pF VCM cap  19,776      estimate
+clkgen                   3,697       estimate
+comparator               839         estimate
+wake_seq                 1,125       estimate from 675 um2 of kit cells
+whole macro              96,230      estimate, with 14 pF of decoupling
 =======================  ==========  ======================================
 
 9 Behavioural model
@@ -413,7 +415,7 @@ the drawn cells, and mismatch is simulated at tt only, for the ota1 and
 comparator offsets. The model leaves out charge injection, the references'
 source impedance, ota2's and the comparator's noise, the CMFB's dynamics, the
 summing nodes' parasitic capacitance and mismatch, and its corrected mean
-lies within 0.0007 of the transistors' at every corner. Its ota1 noise is an
+lies within 0.0005 of the transistors' at every corner. Its ota1 noise is an
 estimate from .noise, and its jitter a budget figure. The model test of the
 ideal loop reads 70.38 dB from 8 records against 69.7 +- 0.3 dB and is kept
 as a listed miss. The integrators' common mode in conversion follows their

@@ -895,4 +895,7 @@ deck (5 Gohm shunts, sparse solver, xtrtol 5, the start-up's switch; commit
 11e6173, ``signoff sim`` at each corner) takes 37,483, 37,536 and 37,559, 489
 to 491 a converting cycle, and its runs at tt and fast lie within 0.27 mV of
 the same deck at trtol 1 in every state figure and within 0.00001 in the
-corrected mean (rows "final deck" above).
+corrected mean (rows "final deck" above). At the seven crossings of ``make
+crossings`` the same deck takes 35,486 to 39,837 points, the most at ff,
+3.6 V, -40 C, within 0.4 % of the ``time_points`` limit, which CI holds at
+the three corners.

@@ -298,8 +298,10 @@ last column, on the schematic of every block but the drawn first integrator.
        runs on KLU with a 5 ns largest step, the ramp deck on KLU, and the
        model takes its comparator figures from a 4.7 us deck instead of the
        comparator bench
-     - ``wakeup.cpu_s``, ``ci_time`` and ``ci_cpu`` printed by ``.ci/run``
-       (open in ``signoff/pending``)
+     - project row ``time_points`` (Y3); ``ci_time`` and ``ci_cpu`` printed
+       by ``.ci/run``: 33 minutes and 187 minutes of CPU in the clean-clone
+       run of commit f92cf4b, the first 18 minutes shared with three wake-up
+       crossings
    * - Z6
      - the VCM buffer had no output-resistance budget, and VCM must settle
        from its power-down level within the reset count
