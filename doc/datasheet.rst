@@ -301,7 +301,7 @@ Both corners use the flow's nominal parasitic extraction.
 8 Layout and area
 =================
 
-The first integrator is drawn by ``layout/int1.tcl`` in batch Magic from the
+The first integrator is drawn by ``layout/int1.tcl`` in batch Magic (built by ``layout/build.tcl``) from the
 kit's device generators (``make layout``), with ota1 (``layout/ota1.tcl``),
 the CMFB and the transmission gate as cells of their own. Every MOS carries
 its own guard ring, and only AVSS taps the substrate. Cs1 and Cint1 are built

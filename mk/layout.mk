@@ -15,7 +15,7 @@ LAYOUT_GDS   := $(LAYOUT_CELLS:%=build/gds/%.gds)
 layout:
 	@mkdir -p build/gds build/magic
 	rm -f $(LAYOUT_GDS)
-	cd build/magic && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/int1.tcl < /dev/null > layout.log 2>&1
+	cd build/magic && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/build.tcl < /dev/null > layout.log 2>&1
 	@for gds in $(LAYOUT_GDS); do \
 	    test -s $$gds || { echo "$$gds not written; see build/magic/layout.log"; exit 1; }; \
 	done
