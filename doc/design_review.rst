@@ -301,7 +301,8 @@ last column, on the schematic of every block but the drawn first integrator.
      - project row ``time_points`` (Y3); ``ci_time`` and ``ci_cpu`` printed
        by ``.ci/run``: 33 minutes and 187 minutes of CPU in the clean-clone
        run of commit f92cf4b, the first 18 minutes shared with three wake-up
-       crossings
+       crossings, and 29 minutes and 175 minutes of CPU in the clean-clone
+       run of commit 7c97a81 on an idle machine
    * - Z6
      - the VCM buffer had no output-resistance budget, and VCM must settle
        from its power-down level within the reset count

@@ -106,7 +106,10 @@ shared the cores with three wake-up runs of `make crossings`, and its children
 used 187 minutes of CPU (`ci_cpu`, counted from that run's own `times`),
 against an aim of 200. The macro's rows took 29 minutes and its three planted
 faults 4 more, while the drawn first integrator's configuration ran beside
-them. The whole-circuit wakeup run took 37,483, 37,536 and 37,559 accepted
+them. A clean-clone `.ci/run` of commit 7c97a81 (the same circuit) on an
+otherwise idle machine took 29 minutes (1,753 s) and 175 minutes of CPU. Its
+three wake-up corners took 885 to 897 s of CPU each, and the ramp bench ran
+for the last 9 minutes of the macro's rows, after them. The whole-circuit wakeup run took 37,483, 37,536 and 37,559 accepted
 time points at tt, slow and fast (at most 40,000), 489 to 491 a converting
 cycle, against 79,390 to 82,017 and 776 to 834 before clkgen's delays were
 rebuilt and the wake-up shortened (`doc/design_notes.rst`, section 13); its
