@@ -101,29 +101,47 @@ def cell_area(log):
     return float(found[-1])
 
 
-def main():
-    """Prints the macro's estimated area from the drawn cells' areas in a signoff report."""
+def drawn_areas(reports):
+    """Area of every drawn cell, in um2, from the figures of signoff reports."""
     import json
 
-    if len(sys.argv) != 3:
-        print("usage: python3 -m ashdelta.area REPORT_JSON YOSYS_LOG", file=sys.stderr)
+    drawn = {}
+    for report in reports:
+        try:
+            figures = json.loads(Path(report).read_text())["figures"]
+        except (OSError, ValueError, KeyError) as error:
+            raise AreaError(f"{report}: {error}") from error
+        for key, value in figures.items():
+            if key.endswith(".area_um2"):
+                drawn[key[: -len(".area_um2")]] = float(value)
+    if "ota1" not in drawn:
+        raise AreaError("no drawn ota1 to take the routing factor from")
+    return drawn
+
+
+def main(argv=None):
+    """Prints the macro's estimated area from the drawn cells' areas in signoff reports."""
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) < 2:
+        print("usage: python3 -m ashdelta.area REPORT_JSON [REPORT_JSON ...] YOSYS_LOG", file=sys.stderr)
         return 2
     try:
-        figures = json.loads(Path(sys.argv[1]).read_text())["figures"]
-        drawn = {cell: float(figures[f"{cell}.area_um2"]) for cell in ("int1", "ota1", "cmfb", "tgate")}
+        drawn = drawn_areas(argv[:-1])
         subcircuits = read_subcircuits(sorted(Path("cells").glob("*.spice")))
         # The sequencer is kit cells placed at 60 % utilisation.
-        drawn["wake_seq"] = cell_area(Path(sys.argv[2]).read_text()) / 0.6
+        sequencer = cell_area(Path(argv[-1]).read_text()) / 0.6
         routing = drawn["ota1"] / device_area("ota1", subcircuits)
-        total = estimate("ashdelta", subcircuits, drawn, routing)
+        cells = dict(drawn, wake_seq=sequencer)
+        total = estimate("ashdelta", subcircuits, cells, routing)
     except (OSError, KeyError, ValueError) as error:
         print(f"error: area: {error}", file=sys.stderr)
         return 1
     print(f"routing_factor = {routing:.3g}")
-    for cell in ("int1", "ota1", "cmfb", "tgate"):
+    for cell in sorted(drawn):
         print(f"{cell}_drawn_um2 = {drawn[cell]:.0f}")
     for cell in ("int2", "comparator", "bias", "clkgen", "lsup", "wake_seq"):
-        print(f"{cell}_estimated_um2 = {estimate(cell, subcircuits, drawn, routing):.0f}")
+        if cell not in drawn:
+            print(f"{cell}_estimated_um2 = {estimate(cell, subcircuits, cells, routing):.0f}")
     print(f"macro_estimated_um2 = {total:.0f}")
     return 0
 

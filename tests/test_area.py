@@ -58,3 +58,31 @@ def test_sequencer_area_from_the_synthesis_log():
     assert area.cell_area(log) == pytest.approx(702.1728)
     with pytest.raises(area.AreaError):
         area.cell_area("   Chip area for module '\\other': 5.0\n")
+
+
+def report(tmp_path, name, figures):
+    import json
+
+    path = tmp_path / f"{name}.json"
+    path.write_text(json.dumps({"figures": figures}))
+    return path
+
+
+def test_drawn_areas_from_several_reports(tmp_path):
+    first = report(tmp_path, "int1", {"int1.area_um2": 39141, "ota1.area_um2": 4782.7, "int1.other": 3})
+    second = report(tmp_path, "int2", {"int2.area_um2": 20000.5, "ota2.area_um2": 2500})
+    drawn = area.drawn_areas([first, second])
+    assert drawn == {"int1": 39141.0, "ota1": 4782.7, "int2": 20000.5, "ota2": 2500.0}
+    assert area.drawn_areas([second, first]) == drawn
+
+
+def test_missing_or_garbled_report_fails(tmp_path):
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{figures")
+    with pytest.raises(area.AreaError):
+        area.drawn_areas([garbled])
+    with pytest.raises(area.AreaError):
+        area.drawn_areas([tmp_path / "absent.json"])
+    no_ota = report(tmp_path, "int2", {"int2.area_um2": 20000.5})
+    with pytest.raises(area.AreaError):
+        area.drawn_areas([no_ota])
