@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # area.py  macro area from drawn cells and schematic estimates
 # ----------------------------------------------------------------------------
+import json
 import re
 import sys
 from pathlib import Path
@@ -15,6 +16,9 @@ MOS_DIFFUSION = 0.8
 MOS_EDGE = 1.0
 CAP_SPACING = 3.0
 RES_SPACING = 1.0
+
+# cells that every area run must find drawn
+DRAWN = ("int1", "ota1", "cmfb", "tgate")
 
 
 class AreaError(ValueError):
@@ -103,8 +107,6 @@ def cell_area(log):
 
 def drawn_areas(reports):
     """Area of every drawn cell, in um2, from the figures of signoff reports."""
-    import json
-
     drawn = {}
     for report in reports:
         try:
@@ -113,9 +115,13 @@ def drawn_areas(reports):
             raise AreaError(f"{report}: {error}") from error
         for key, value in figures.items():
             if key.endswith(".area_um2"):
-                drawn[key[: -len(".area_um2")]] = float(value)
-    if "ota1" not in drawn:
-        raise AreaError("no drawn ota1 to take the routing factor from")
+                cell = key[: -len(".area_um2")]
+                if cell in drawn and drawn[cell] != float(value):
+                    raise AreaError(f"{cell}: {drawn[cell]} and {value} um2 in two reports")
+                drawn[cell] = float(value)
+    missing = [cell for cell in DRAWN if cell not in drawn]
+    if missing:
+        raise AreaError(f"no drawn area of {', '.join(missing)}")
     return drawn
 
 

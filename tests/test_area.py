@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # test_area.py  device footprints and the hierarchy walk
 # ----------------------------------------------------------------------------
+import json
+
 import pytest
 
 from ashdelta import area
@@ -61,19 +63,29 @@ def test_sequencer_area_from_the_synthesis_log():
 
 
 def report(tmp_path, name, figures):
-    import json
-
     path = tmp_path / f"{name}.json"
     path.write_text(json.dumps({"figures": figures}))
     return path
 
 
 def test_drawn_areas_from_several_reports(tmp_path):
-    first = report(tmp_path, "int1", {"int1.area_um2": 39141, "ota1.area_um2": 4782.7, "int1.other": 3})
-    second = report(tmp_path, "int2", {"int2.area_um2": 20000.5, "ota2.area_um2": 2500})
+    first = report(tmp_path, "int1", {"int1.area_um2": 39141, "ota1.area_um2": 4782.7,
+                                      "cmfb.area_um2": 3609.9, "tgate.area_um2": 85.41, "int1.other": 3})
+    second = report(tmp_path, "int2", {"int2.area_um2": 20000.5, "ota2.area_um2": 2500, "tgate.area_um2": 85.41})
     drawn = area.drawn_areas([first, second])
-    assert drawn == {"int1": 39141.0, "ota1": 4782.7, "int2": 20000.5, "ota2": 2500.0}
+    assert drawn == {"int1": 39141.0, "ota1": 4782.7, "cmfb": 3609.9, "tgate": 85.41,
+                     "int2": 20000.5, "ota2": 2500.0}
     assert area.drawn_areas([second, first]) == drawn
+
+
+def test_reports_that_disagree_fail(tmp_path):
+    first = report(tmp_path, "int1", {"int1.area_um2": 39141, "ota1.area_um2": 4782.7,
+                                      "cmfb.area_um2": 3609.9, "tgate.area_um2": 85.41})
+    second = report(tmp_path, "int2", {"int1.area_um2": 43797, "int2.area_um2": 20000.5})
+    with pytest.raises(area.AreaError):
+        area.drawn_areas([first, second])
+    with pytest.raises(area.AreaError):
+        area.drawn_areas([second, first])
 
 
 def test_missing_or_garbled_report_fails(tmp_path):
@@ -83,6 +95,6 @@ def test_missing_or_garbled_report_fails(tmp_path):
         area.drawn_areas([garbled])
     with pytest.raises(area.AreaError):
         area.drawn_areas([tmp_path / "absent.json"])
-    no_ota = report(tmp_path, "int2", {"int2.area_um2": 20000.5})
+    no_cmfb = report(tmp_path, "int1", {"int1.area_um2": 39141, "ota1.area_um2": 4782.7, "tgate.area_um2": 85.41})
     with pytest.raises(area.AreaError):
-        area.drawn_areas([no_ota])
+        area.drawn_areas([no_cmfb])
