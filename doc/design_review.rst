@@ -303,6 +303,21 @@ last column, on the schematic of every block but the drawn first integrator.
        run of commit f92cf4b, the first 18 minutes shared with three wake-up
        crossings, and 29 minutes and 175 minutes of CPU in the clean-clone
        run of commit 7c97a81 on an idle machine
+   * - X5, X6
+     - int1's Metal3 channel is not symmetric (C(sumn, outp) 24.77 fF
+       against C(sump, outn) 12.21 fF) and cmfb's cmc runs beside outn only
+       (19.33 against 1.50 fF)
+     - serious
+     - open: the channel mirrored about cmc with shields beside each
+       summing node, in int1 and cmfb
+     - none yet; ``int1_matching`` in ``signoff/pending``
+   * - X7, X8
+     - ota1's pair and mirrors are not common centroid, and the finger
+       merger moves junction area between nets
+     - moderate, minor
+     - open: one OTA script with mirror-symmetric rows and end dummies, and
+       each finger oriented before its junctions are summed
+     - none yet; ``int1_matching`` in ``signoff/pending``
    * - Z6
      - the VCM buffer had no output-resistance budget, and VCM must settle
        from its power-down level within the reset count
@@ -313,6 +328,46 @@ last column, on the schematic of every block but the drawn first integrator.
        (at least 45 deg with and without the switched top plates) and
        ``vcm_buffer.settle_us`` (at most 2.08 us, so N_RST exceeds it by
        half again), every corner
+
+The plan for drawing the rest of the macro gave four more findings, open
+until the cells concerned are drawn. Each stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Z1
+     - a planted fault that edits only a schematic goes blind once its cell
+       is simulated from its extraction
+     - serious
+     - each circuit fault plants its slip in the layout script too, with
+       ``build = "make layout extracted"``, before its cell is drawn
+     - not needed yet: ota2 and bias stay schematic, so
+       ``ota2_cascode_bias`` (sndr) and ``bias_kick_gate`` (bias_current)
+       were caught in the faults of the clean-clone CI run of commit
+       7c97a81; ``int2_layout`` and ``bias_layout`` in ``signoff/pending``
+   * - Z3, Z4
+     - the whole-macro LVS fails with only the top listed and with C
+       elements in the top schematics, and AVSS and DVSS are one substrate
+     - serious
+     - every leaf and wake_seq listed beside the top, the wire estimates
+       in a file that only the whole-circuit decks include, one ground
+     - none yet; ``macro_layout`` in ``signoff/pending``
+   * - Z5
+     - an analog configuration that leaves out a cell its benches use
+       stops with an unknown subcircuit
+     - serious
+     - each configuration lists every drawn cell that its benches use, and
+       a deck includes the schematic of every cell that stays schematic
+     - ``signoff/int1.toml``: its settle deck includes int2, ota2 and the
+       bias cell, and its spec ran in the clean-clone CI run of commit
+       7c97a81; the int2 configuration is ``int2_layout`` in
+       ``signoff/pending``
 
 4 Review of the reference and bias repairs
 ==========================================
