@@ -29,9 +29,12 @@ def compose(folder, header, netlist, later_cycles=0):
     after the first.
     """
     # The run gets its own copy of the sequencer image, which d_cosim loads.
+    # ngspice lowers the case of the model's strings, so an absolute path
+    # with capitals (as mktemp makes) is not found. ngspice starts in the run
+    # folder, so the image is named there without a path.
     image = Path(folder) / "wake_seq.vvp"
     shutil.copyfile(blocks.ROOT / IMAGE, image)
-    deck = blocks.compose(DECK, header, netlist, blocks.LISTED, paths={f"$ROOT/{IMAGE}": image})
+    deck = blocks.compose(DECK, header, netlist, blocks.LISTED, paths={f"$ROOT/{IMAGE}": image.name})
 
     # ngspice keeps the last value of a parameter, so this overrides the deck's own.
     lines = deck.splitlines()
