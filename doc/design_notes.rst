@@ -899,3 +899,21 @@ corrected mean (rows "final deck" above). At the seven crossings of ``make
 crossings`` the same deck takes 35,486 to 39,837 points, the most at ff,
 3.6 V, -40 C, within 0.4 % of the ``time_points`` limit, which CI holds at
 the three corners.
+
+14 Run folder with capitals
+===========================
+
+A clean-clone ``.ci/run`` of commit 40d40e6 in a folder made by ``mktemp -d``
+(``/tmp/tmp.6pH7tZlXzK``) failed every wakeup row: VALID never rose. The
+run's log showed ngspice looking for the sequencer image under
+``/tmp/tmp.6ph7tzlxzk/...`` and d_cosim starting with no inputs or outputs,
+because ngspice lowers the case of the strings in a ``.model`` line, and the
+wakeup bench wrote the image's absolute path into ``sim_args``. Earlier runs
+lived in folders without capitals and never met it. The bench now names the
+image without a path, which ngspice finds because it starts in the run
+folder, and ``tests/test_wakeup_bench.py`` composes the deck in a folder with
+capitals. The deck of that failed run, edited this way, loaded the sequencer
+in ngspice with no warning.
+The clean-clone ``.ci/run`` of commit 3b49cd3, in ``/tmp/tmp.EJ9IpxlEFA``,
+then passed on both configurations, with the wakeup run at 37,483, 37,536 and
+37,559 accepted time points as before.
